@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* milbridge.spice  bridge readout macro, top level
+* ---------------------------------------------------------------------------
+* The deck supplies the leaf cells and one view of the sequencer: the
+* d_cosim view (spice/sequencer_cosim.spice) or the kit-cell netlist
+* (build/sequencer.spice).
+
+.subckt milbridge vdd vss vref clk pd t4 t3 t2 t1 t0 exc inp inn vout ready
+
+* ---------------------------------------------------------------- blocks
+xseq  vdd vss pd clk bias_en exc_onb amp_en ready sequencer
+xbias vdd vss bias_en ibn1 ibn2 bias
+xexc  vdd vss exc_onb exc exc_switch
+xamp  vdd vss vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
+
+* ---------------------------------------------------------------- wire estimates
+* wire estimate
+cw_ibn1 ibn1 vss 30f
+* wire estimate
+cw_ibn2 ibn2 vss 30f
+* wire estimate
+cw_amp_en amp_en vss 20f
+* wire estimate
+cw_bias_en bias_en vss 10f
+* wire estimate
+cw_exc_onb exc_onb vss 10f
+
+.ends milbridge

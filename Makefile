@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile  milbridge build, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all tables build test signoff check wake pending clean
+
+all: build
+
+include mk/sequencer.mk
+
+# ---------------------------------------------------------------- gm/ID tables
+
+GMID_STAMP := build/gmid/.built
+
+tables: $(GMID_STAMP)
+
+$(GMID_STAMP): milbridge/gmid.py
+	$(PYTHON) -m milbridge.gmid build --jobs 4
+	touch $@
+
+# ---------------------------------------------------------------- everything built from source
+
+build: tables sequencer
+
+# ---------------------------------------------------------------- tests
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration is run whole. signoff exits 0 on PASS and OPEN, 1 on
+# FAIL and 2 on ERROR.
+signoff: build
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending
+
+# ---------------------------------------------------------------- main job
+
+# The whole macro at typical: wake-up time, READY time and VOUT error.
+wake: build
+	signoff sim signoff/milbridge.toml system --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,159 @@
+follower bench of the milbridge op-amp
+* ---------------------------------------------------------------------------
+* follower.sp  op-amp loop gain, supply, headroom and trim
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/opamp.spice
+
+.param vin=0.6 en=1 isink=0.25u
+.param b4=1 b3=0 b2=0 b1=0 b0=0
+
+* ---------------------------------------------------------------------------
+* supplies, enable and trim code
+* ---------------------------------------------------------------------------
+vdda    vdda   0      {vdd}
+vddb    vddb   0      {vdd}
+vddc    vddc   0      {vdd}
+vlogic  vlogic 0      {vdd}
+vref    ref    0      {vref}
+
+ven     ens    0      {en*vdd}
+xren    ens    en     0      rppd w=1u l=38u
+vt4     t4s    0      {b4*vdd}
+vt3     t3s    0      {b3*vdd}
+vt2     t2s    0      {b2*vdd}
+vt1     t1s    0      {b1*vdd}
+vt0     t0s    0      {b0*vdd}
+xrt4    t4s    t4     0      rppd w=1u l=38u
+xrt3    t3s    t3     0      rppd w=1u l=38u
+xrt2    t2s    t2     0      rppd w=1u l=38u
+xrt1    t1s    t1     0      rppd w=1u l=38u
+xrt0    t0s    t0     0      rppd w=1u l=38u
+
+* Ideal sinks stand in for the outputs of the bias cell.
+ibias1  ibias1 0      {isink}
+ibias2  ibias2 0      0.25u
+ibias3  ibias3 0      0.25u
+
+* ---------------------------------------------------------------------------
+* input through 10 kohm
+* ---------------------------------------------------------------------------
+vin     src    0      {vin}
+xrin    src    inp    0      rppd w=1u l=38u
+
+* ---------------------------------------------------------------------------
+* follower into 2 pF
+* ---------------------------------------------------------------------------
+x1      vdda 0 inp inn1 out1 ibias1 en t4 t3 t2 t1 t0 opamp
+vinj1   inn1   out1   dc 0 ac 1
+xcl1    out1   0      cap_cmim w=36.5u l=36.5u
+
+* ---------------------------------------------------------------------------
+* follower with the load of the first op-amp in the amplifier
+* ---------------------------------------------------------------------------
+x2      vddb 0 inp inn2 out2 ibias2 en t4 t3 t2 t1 t0 opamp
+vinj2   inn2   out2   dc 0 ac 1
+xrl2    out2   ref    0      rppd w=0.5u l=196u
+cl2     out2   0      0.3p
+
+* ---------------------------------------------------------------------------
+* follower with the load of the second op-amp in the amplifier
+* ---------------------------------------------------------------------------
+x3      vddc 0 inp inn3 out3 ibias3 en t4 t3 t2 t1 t0 opamp
+vinj3   inn3   out3   dc 0 ac 1
+xrl3    out3   ref    0      rppd w=0.5u l=6290u
+xcl3    out3   0      cap_cmim w=36.5u l=36.5u
+
+.control
+set filetype=ascii
+save v(out1) v(inn1) v(out2) v(inn2) v(out3) v(inn3) v(inp) i(vdda)
++ v(vdda) v(x1.tailm) v(x1.tail) v(x1.tap0) v(x1.tap32) v(x1.dinn) v(x1.n1)
+
+* loop gain at code 16
+op
+let i_supply_ua = -i(vdda)*1e6
+print i_supply_ua
+let offset_c16_mv = (v(out1)-v(inp))*1e3
+print offset_c16_mv
+
+ac dec 40 0.1 1g
+let t1 = -v(out1)/v(inn1)
+let t2 = -v(out2)/v(inn2)
+let t3 = -v(out3)/v(inn3)
+let t1db = db(t1)
+let t2db = db(t2)
+let t3db = db(t3)
+let t1ph = 180 + cph(t1)*180/pi
+let t2ph = 180 + cph(t2)*180/pi
+let t3ph = 180 + cph(t3)*180/pi
+let ugf1 = -1
+let ugf2 = -1
+let ugf3 = -1
+meas ac ugf1 when t1db=0 fall=1
+meas ac ugf2 when t2db=0 fall=1
+meas ac ugf3 when t3db=0 fall=1
+if ugf1 > 0
+  meas ac pm1 find t1ph at=ugf1
+  let pm_deg = pm1
+  let ugf_mhz = ugf1/1e6
+  let a0_db = t1db[0]
+  print pm_deg ugf_mhz a0_db
+else
+  echo "follower loop: no unity-gain crossing"
+end
+if ugf2 > 0
+  meas ac pm2 find t2ph at=ugf2
+  let pm_a1load_deg = pm2
+  let a0_a1load_db = t2db[0]
+  print pm_a1load_deg a0_a1load_db
+else
+  echo "A1 load loop: no unity-gain crossing"
+end
+if ugf3 > 0
+  meas ac pm3 find t3ph at=ugf3
+  let pm_a2load_deg = pm3
+  let a0_a2load_db = t3db[0]
+  print pm_a2load_deg a0_a2load_db
+else
+  echo "A2 load loop: no unity-gain crossing"
+end
+
+* headroom at 0.57 V common mode
+alterparam vin=0.57
+reset
+op
+let tail_vsd_mv = (v(vdda)-v(x1.tailm))*1e3
+let vsd_inn = v(x1.tap0)-v(x1.dinn)
+let vsd_inp = v(x1.tap32)-v(x1.n1)
+let pair_vsd_min_mv = 500*(vsd_inn + vsd_inp - abs(vsd_inn - vsd_inp))
+print tail_vsd_mv pair_vsd_min_mv
+
+* trim codes 0 and 31
+alterparam vin=0.6
+alterparam b4=0
+reset
+op
+let offset_c0_mv = (v(out1)-v(inp))*1e3
+print offset_c0_mv
+set offset_c0 = "$&offset_c0_mv"
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let offset_c31_mv = (v(out1)-v(inp))*1e3
+print offset_c31_mv
+let step_mv = ($offset_c0 - offset_c31_mv)/31
+print step_mv
+
+* power-down, bias sink off
+alterparam en=0
+alterparam isink=0
+reset
+op
+let i_pd_na = -i(vdda)*1e9
+print i_pd_na
+.endc
+.end

@@ -1,0 +1,67 @@
+milbridge gain over full scale, inamp at DC
+* ---------------------------------------------------------------------------
+* gain.sp  inamp gain from -10 mV to +10 mV
+* ---------------------------------------------------------------------------
+
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/opamp.spice
+.include $ROOT/spice/exc_switch.spice
+.include $ROOT/spice/inamp.spice
+
+* ---------------------------------------------------------------- supplies
+vdd   vdd   0 {vdd}
+vrs   vrs   0 {vref}
+rref  vrs   vref 1k
+ven   ens   0 {vdd}
+ren   ens   en 1k
+vexc  excb  0 0
+rexc  excb  exc_onb 1k
+
+* ---------------------------------------------------------------- bridge
+* arms of 10 kohm rppd (w = 1 um, l = 38.19 um), unbalanced by sign*delta
+* so that the bridge gives about 10 mV with the switch's drop
+.param sign  = 0
+.param delta = {0.0100/(0.97*vdd)}
+.param larm  = 38.19u
+xsw   vdd 0 exc_onb exc exc_switch
+xr1   exc inp 0 rppd w=1u l={larm*(1-sign*delta)}
+xr2   inp 0   0 rppd w=1u l={larm*(1+sign*delta)}
+xr3   exc inn 0 rppd w=1u l={larm*(1+sign*delta)}
+xr4   inn 0   0 rppd w=1u l={larm*(1-sign*delta)}
+
+* ---------------------------------------------------------------- amplifier
+xbias vdd 0 en ibn1 ibn2 bias
+xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
+cl    vout 0 2p
+
+* ---------------------------------------------------------------- run
+.control
+save v(inp) v(inn) v(vout) v(vref)
+
+* Each op makes a new plot, so results are carried in variables.
+alterparam sign = 1
+reset
+op
+let vd = v(inp) - v(inn)
+let vo = v(vout) - v(vref)
+set vd_pos = "$&vd"
+set vo_pos = "$&vo"
+
+alterparam sign = -1
+reset
+op
+let vd = v(inp) - v(inn)
+let vo = v(vout) - v(vref)
+set vd_neg = "$&vd"
+set vo_neg = "$&vo"
+
+let gain = ($vo_pos - $vo_neg) / ($vd_pos - $vd_neg)
+let error_pct = 100 * (gain / 32 - 1)
+let vd_pos_mv = 1000 * $vd_pos
+let vd_neg_mv = 1000 * $vd_neg
+echo "vd_pos_mv = $&vd_pos_mv"
+echo "vd_neg_mv = $&vd_neg_mv"
+echo "gain = $&gain"
+echo "error_pct = $&error_pct"
+.endc
+.end

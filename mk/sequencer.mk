@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# sequencer.mk  sequencer RTL, netlists and logic testbench
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+
+SEQUENCER_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER_LIBERTY := $(SEQUENCER_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SEQUENCER_CELLS   := $(SEQUENCER_STDCELL)/spice/sg13g2_stdcell.spice
+SEQUENCER_PORTS   := vdd vss pd clk bias_en exc_onb amp_en ready
+
+.PHONY: sequencer logic
+
+sequencer: build/sequencer.vvp build/sequencer_syn.v build/sequencer.spice
+
+# ---------------------------------------------------------------- cosimulation
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------- kit cells
+
+# abc hangs when TERM is unset and TMPDIR is long
+build/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp LIBERTY=$(SEQUENCER_LIBERTY) RTL=$< NETLIST=$@ \
+	    yosys -q -l build/sequencer_syn.log -c flow/synth.tcl
+
+build/sequencer.spice: build/sequencer_syn.v flow/netlist_spice.py
+	python3 flow/netlist_spice.py --library $(SEQUENCER_CELLS) \
+	    --ports "$(SEQUENCER_PORTS)" --wire-cap 2f -o $@ $<
+
+# ---------------------------------------------------------------- logic testbench
+
+build/sequencer_tb.vvp: tb/sequencer_tb.sv rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -s sequencer_tb -o $@ $^
+
+# A run that prints no result line fails, as does one that fails to start.
+logic: build/sequencer_tb.vvp
+	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
+	grep -Eq '^failures = 0$$' build/sequencer_tb.log
+	grep -Eq '^unknown_outputs = 0$$' build/sequencer_tb.log

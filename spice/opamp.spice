@@ -1,0 +1,216 @@
+* ---------------------------------------------------------------------------
+* opamp.spice  two-stage Miller op-amp with offset trim
+* ---------------------------------------------------------------------------
+
+.subckt opamp vdd vss inp inn out ibias en t4 t3 t2 t1 t0
+
+* ---------------------------------------------------------------------------
+* enable and trim inverters
+* ---------------------------------------------------------------------------
+* minimum length, so the off leakage at 85 C stays near 1 nA
+Xenp        enb      en       vdd      vdd      sg13_lv_pmos w=0.5u   l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xenn        enb      en       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt4p        tb4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt4n        tb4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt3p        tb3      t3       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt3n        tb3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt2p        tb2      t2       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt2n        tb2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt1p        tb1      t1       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt1n        tb1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt0p        tb0      t0       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt0n        tb0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* bias diode and PMOS mirrors
+* ---------------------------------------------------------------------------
+* unit at 0.25 uA, 62 nA/um, gm/ID 18 S/A, so the tail keeps its current down to 0.13 V
+Xbias       ibias    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* tail, 1.0 uA
+Xtail0      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xtail1      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xtail2      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xtail3      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* second-stage load, 2.0 uA
+Xload0      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload1      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload2      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload3      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload4      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload5      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload6      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload7      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* ---------------------------------------------------------------------------
+* input pair
+* ---------------------------------------------------------------------------
+* 80 um2 each, 12.5 nA/um, gm/ID 29 S/A, gm/gds 1000, n 1.18 at L = 2 um
+* The wells sit on the tail, so the gates follow n times any source shift.
+Xinn        dinn     inn      tap0     tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+Xinp        n1       inp      tap32    tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+
+* ---------------------------------------------------------------------------
+* trim string
+* ---------------------------------------------------------------------------
+* 32 segments of 546 ohm = 645 ohm / n, tap 0 on the INN source and tap 32 on the INP source
+Xr0         tap0     tap1     vss      rppd w=1u l=1.85u
+Xr1         tap1     tap2     vss      rppd w=1u l=1.85u
+Xr2         tap2     tap3     vss      rppd w=1u l=1.85u
+Xr3         tap3     tap4     vss      rppd w=1u l=1.85u
+Xr4         tap4     tap5     vss      rppd w=1u l=1.85u
+Xr5         tap5     tap6     vss      rppd w=1u l=1.85u
+Xr6         tap6     tap7     vss      rppd w=1u l=1.85u
+Xr7         tap7     tap8     vss      rppd w=1u l=1.85u
+Xr8         tap8     tap9     vss      rppd w=1u l=1.85u
+Xr9         tap9     tap10    vss      rppd w=1u l=1.85u
+Xr10        tap10    tap11    vss      rppd w=1u l=1.85u
+Xr11        tap11    tap12    vss      rppd w=1u l=1.85u
+Xr12        tap12    tap13    vss      rppd w=1u l=1.85u
+Xr13        tap13    tap14    vss      rppd w=1u l=1.85u
+Xr14        tap14    tap15    vss      rppd w=1u l=1.85u
+Xr15        tap15    tap16    vss      rppd w=1u l=1.85u
+Xr16        tap16    tap17    vss      rppd w=1u l=1.85u
+Xr17        tap17    tap18    vss      rppd w=1u l=1.85u
+Xr18        tap18    tap19    vss      rppd w=1u l=1.85u
+Xr19        tap19    tap20    vss      rppd w=1u l=1.85u
+Xr20        tap20    tap21    vss      rppd w=1u l=1.85u
+Xr21        tap21    tap22    vss      rppd w=1u l=1.85u
+Xr22        tap22    tap23    vss      rppd w=1u l=1.85u
+Xr23        tap23    tap24    vss      rppd w=1u l=1.85u
+Xr24        tap24    tap25    vss      rppd w=1u l=1.85u
+Xr25        tap25    tap26    vss      rppd w=1u l=1.85u
+Xr26        tap26    tap27    vss      rppd w=1u l=1.85u
+Xr27        tap27    tap28    vss      rppd w=1u l=1.85u
+Xr28        tap28    tap29    vss      rppd w=1u l=1.85u
+Xr29        tap29    tap30    vss      rppd w=1u l=1.85u
+Xr30        tap30    tap31    vss      rppd w=1u l=1.85u
+Xr31        tap31    tap32    vss      rppd w=1u l=1.85u
+
+* ---------------------------------------------------------------------------
+* tap switch tree
+* ---------------------------------------------------------------------------
+* Code k selects tap k. At 2 um each switch drops under 2 mV at 1 uA, slow and -20 C.
+Xsw4_0      s4_0     t4       tail     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw4_1      s4_1     tb4      tail     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_0      s3_0     t3       s4_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_1      s3_1     tb3      s4_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_2      s3_2     t3       s4_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_3      s3_3     tb3      s4_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_0      s2_0     t2       s3_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_1      s2_1     tb2      s3_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_2      s2_2     t2       s3_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_3      s2_3     tb2      s3_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_4      s2_4     t2       s3_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_5      s2_5     tb2      s3_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_6      s2_6     t2       s3_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_7      s2_7     tb2      s3_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_0      s1_0     t1       s2_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_1      s1_1     tb1      s2_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_2      s1_2     t1       s2_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_3      s1_3     tb1      s2_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_4      s1_4     t1       s2_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_5      s1_5     tb1      s2_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_6      s1_6     t1       s2_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_7      s1_7     tb1      s2_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_8      s1_8     t1       s2_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_9      s1_9     tb1      s2_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_10     s1_10    t1       s2_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_11     s1_11    tb1      s2_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_12     s1_12    t1       s2_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_13     s1_13    tb1      s2_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_14     s1_14    t1       s2_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_15     s1_15    tb1      s2_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_0      tap0     t0       s1_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_1      tap1     tb0      s1_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_2      tap2     t0       s1_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_3      tap3     tb0      s1_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_4      tap4     t0       s1_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_5      tap5     tb0      s1_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_6      tap6     t0       s1_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_7      tap7     tb0      s1_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_8      tap8     t0       s1_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_9      tap9     tb0      s1_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_10     tap10    t0       s1_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_11     tap11    tb0      s1_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_12     tap12    t0       s1_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_13     tap13    tb0      s1_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_14     tap14    t0       s1_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_15     tap15    tb0      s1_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_16     tap16    t0       s1_8     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_17     tap17    tb0      s1_8     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_18     tap18    t0       s1_9     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_19     tap19    tb0      s1_9     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_20     tap20    t0       s1_10    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_21     tap21    tb0      s1_10    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_22     tap22    t0       s1_11    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_23     tap23    tb0      s1_11    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_24     tap24    t0       s1_12    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_25     tap25    tb0      s1_12    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_26     tap26    t0       s1_13    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_27     tap27    tb0      s1_13    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_28     tap28    t0       s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_29     tap29    tb0      s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_30     tap30    t0       s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_31     tap31    tb0      s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ---------------------------------------------------------------------------
+* mirror load
+* ---------------------------------------------------------------------------
+* Cascoded, because a lone sg13_lv NMOS gives a gm/gds of only 40 to 60 at 0.5 uA at
+* any length. The 77 kohm drop biases the cascodes, so no extra current is needed.
+Xrc         dinn     dgate    vss      rppd w=0.5u l=150u
+* cascodes in weak inversion, gm/ID 24 S/A
+Xm3c        dgate    dinn     m3       vss      sg13_lv_nmos w=8u     l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* bottom devices 500 nA/um, gm/ID 10 S/A, moderate inversion for matching
+Xm3         m3       dgate    vss      vss      sg13_lv_nmos w=1u     l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+Xm4c        n1       dinn     m4       vss      sg13_lv_nmos w=8u     l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+Xm4         m4       dgate    vss      vss      sg13_lv_nmos w=1u     l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ---------------------------------------------------------------------------
+* second stage
+* ---------------------------------------------------------------------------
+* 670 nA/um, gm/ID 9 S/A, so its VGS holds the mirror cascode in saturation
+Xm6         out      n1       vss      vss      sg13_lv_nmos w=3u     l=10u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* series switch, minimum length, cuts the load path in power-down
+Xsload      out      enb      loadm    vdd      sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* nulling resistor about 148 kohm, zero near the output pole into 2 pF
+Xrz         n1       zc       vss      rppd w=0.5u l=290u
+* Cc 1.5 pF
+Xcc         zc       out      cap_cmim w=31.6u l=31.6u
+
+* ---------------------------------------------------------------------------
+* power-down
+* ---------------------------------------------------------------------------
+* Every switch is minimum length. PMOS lines go to VDD, NMOS lines, tail and string to VSS.
+Xpdbias     ibias    en       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdtailm    tailm    en       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdloadm    loadm    en       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xstail      tail     enb      tailm    vdd      sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xpdtail     tail     enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdtap      tap16    enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpddinn     dinn     enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpddgate    dgate    enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdn1       n1       enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ---------------------------------------------------------------------------
+* wire estimates
+* ---------------------------------------------------------------------------
+* wire estimate
+Cwtail      tail     vss 2f
+Cwtailm     tailm    vss 2f
+Cwtap0      tap0     vss 2f
+Cwtap32     tap32    vss 2f
+Cwdinn      dinn     vss 2f
+Cwdgate     dgate    vss 2f
+Cwn1        n1       vss 2f
+Cwzc        zc       vss 2f
+Cwloadm     loadm    vss 2f
+Cwibias     ibias    vss 2f
+Cwenb       enb      vss 2f
+
+.ends opamp

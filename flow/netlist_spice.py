@@ -175,7 +175,7 @@ def read_module(parser):
         parser.take("(")
         while parser.peek() != ")":
             header.append(parser.name())
-            if parser.peek() == ",":
+            if parser.peek() != ")":
                 parser.take(",")
         parser.take(")")
     parser.take(";")
@@ -247,7 +247,7 @@ def read_instance(parser):
             raise NetlistError(f"{source}: pin {pin} of {name} "
                                "is connected twice")
         pins[pin] = net
-        if parser.peek() == ",":
+        if parser.peek() != ")":
             parser.take(",")
     parser.take(")")
     parser.take(";")

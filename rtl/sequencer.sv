@@ -13,41 +13,34 @@ module sequencer (
     output logic ready
 );
 
-    logic       sync_first;
-    logic       sync_second;
-    logic [1:0] count;
-    logic       ready_reg;
+    logic       clock;
+    logic [2:0] stage;
 
-    // PD is the only reset, so it must be high while VDD ramps
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
-            sync_first  <= 1'b0;
-            sync_second <= 1'b0;
-        end else begin
-            sync_first  <= 1'b1;
-            sync_second <= sync_first;
-        end
-    end
+    // Holding the clock high in power-down stops the flip-flops' clock
+    // current. The OR cannot make a rising edge when PD falls, so the first
+    // edge counted is the first CLK edge after PD falls.
+    assign clock = clk | pd;
 
-    // settling count after AMP_EN
-    always_ff @(posedge clk or posedge pd) begin
+    // stage steps 000, 001, 011, 111, 110, 100 and holds there. Bits 0
+    // and 1 are the two-flip-flop synchroniser, since only bit 0 can change
+    // on the first edge and bit 1 samples it on the next. Every later step
+    // changes one bit, so the decoded outputs cannot glitch. The unused
+    // states 010 and 101 rejoin the sequence.
+    // PD is the only reset, so it must be high while VDD ramps.
+    always_ff @(posedge clock or posedge pd) begin
         if (pd) begin
-            count     <= 2'd0;
-            ready_reg <= 1'b0;
+            stage <= 3'b000;
         end else begin
-            if (sync_second && !count[1])
-                count <= count + 2'd1;
-            if (count[1])
-                ready_reg <= 1'b1;
+            stage[0] <= !stage[2];
+            stage[1] <= stage[0];
+            stage[2] <= stage[2] || (stage[1] && stage[0]);
         end
     end
 
     // PD gates every enable directly, so no output waits for a clock edge
-    // after PD rises. READY comes from a flip-flop because decoding the
-    // counter would glitch on its 01 to 10 step.
     assign bias_en = !pd;
     assign exc_onb = pd;
-    assign amp_en  = sync_second && !pd;
-    assign ready   = ready_reg && !pd;
+    assign amp_en  = (stage[1] || stage[2]) && !pd;
+    assign ready   = stage[2] && !stage[1] && !pd;
 
 endmodule

@@ -1,0 +1,154 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==============================
+milbridge design notes
+==============================
+
+Each entry is a failure that was met while the first-cut circuit was built,
+with its cause and the fix that was made. Figures are from the schematic
+unless an entry says otherwise.
+
+1 Op-amp
+========
+
+1.1 Plain NMOS mirror load
+--------------------------
+
+The first stage gained only about 40 dB with a plain NMOS mirror. An sg13_lv
+NMOS gives a gm/gds of only 40 to 60 at 0.5 uA for any length from 2 um to
+20 um, and less below 0.2 V of VDS. The mirror was cascoded, and the cascode
+gates are biased by a 77 kohm rppd drop in the diode branch, so no extra
+current is drawn.
+
+1.2 Self-cascode load
+---------------------
+
+A composite (self-cascode) load was tried first and dropped. Its output
+resistance fell from 50 Mohm to 3 Mohm at ff and 85 C when the output moved
+100 mV down, because the top device left saturation.
+
+1.3 Right-half-plane zero
+-------------------------
+
+With a 31 kohm nulling resistor the follower had a phase margin of 25 degrees
+at tt. Rz was below (1 + CL/Cc)/gm6, so the zero stayed in the right half
+plane. Rz was raised to about 148 kohm (rppd, 0.5 um by 290 um).
+
+1.4 Rz and gm6 across corners
+-----------------------------
+
+The nulling resistor and the second-stage gm move in opposite directions over
+the resistor corners. At 137 kohm the follower margin fell to 55 degrees at
+fast, and at 153 kohm to 58.6 degrees at slow. Rz was centred at 148 kohm,
+which gives 57.4 degrees at fast, short of the 60 degree design target but
+above the 55 degree limit.
+
+1.5 Power-down leakage of the series switches
+---------------------------------------------
+
+With 4 um minimum-length series switches in the tail and the output load, one
+op-amp drew 29 nA in power-down at ff, 85 C, 1.26 V. The switches were
+narrowed to 1 um, which gives about 12 to 17 nA.
+
+2 Bias reference
+================
+
+2.1 Output current over supply
+------------------------------
+
+With plain 4 um mirrors the output current moved 8 % from 1.14 V to 1.26 V
+at tt. The output drain sat near 0.6 V against 0.16 V on the diode, so
+channel-length modulation and DIBL set a 30 % ratio error. Minimum-length
+cascodes now hold every output drain at the diode's VGS, and the wide device
+is cascoded too. The output moves 1.0 % to 1.8 % over the supply range.
+
+2.2 Power-down leakage
+----------------------
+
+The first power-down cuts were 1 um and 8 um wide and the cell drew 37 nA at
+ff, 85 C, 1.26 V, because a minimum-length NMOS leaks 5.9 nA/um there. Every
+cut was narrowed to 0.15 um or 0.3 um and the wide cascode got its own 0.15 um
+switch. The cell now draws under 5 nA.
+
+2.3 Slow release from power-down
+--------------------------------
+
+At slow the reference took 16.8 us to start after EN rose. The kick node
+reached only 0.4 V, because its power-down pull-down was still on while EN
+rose and the kick capacitor was 24 fF. A weak 0.15 um by 1 um pull-down and a
+54 fF capacitor bring it to 1.2 us.
+
+2.4 Standing start-up branch
+----------------------------
+
+A start-up branch with a permanent pull-up was dropped before it was built.
+The weakest sg13_lv PMOS (0.15 um by 10 um) carries 0.58 uA at a VSG of 1.2 V,
+about 60 times the 10 nA allowed once the core runs. The start-up is set by the
+EN edge or the supply ramp through a capacitor and cleared by the running core.
+Note that it is not set again while EN stays high.
+
+3 Excitation switch
+===================
+
+A minimum-length PMOS that reaches 350 ohm at slow, -20 C, 1.14 V is 7 um wide
+and leaks 22 nA at fast, over its 15 nA power-down share, because the PMOS
+leaks 4.1 nA/um at minimum length there. At 0.18 um it leaks 1.3 nA/um, so a
+10 um by 0.18 um device gives 328 ohm at slow and 9.1 nA at fast.
+
+4 Sequencer
+===========
+
+4.1 READY early on kit cells
+----------------------------
+
+With five flip-flops on kit-cell transistors READY came 1.5 periods early at
+tt. At ngspice's default trtol of 7, the master latch of a dfrbpq flipped in
+one time step on a 10 ns CLK edge. Benches that simulate the kit cells set
+trtol to 1.
+
+4.2 Power-down current
+----------------------
+
+The five-flip-flop sequencer drew 180 nA in power-down at ff, 85 C, 1.26 V
+against its 100 nA share. Flip-flop leakage was 94 nA (18.8 nA each), the
+buffers 22 nA, the gates 35 nA, and about 30 nA was crowbar current of the
+clock inverters on each CLK edge. The state now takes three flip-flops (a
+one-bit-per-step sequence of six states) and the flip-flop clock is held high
+by PD, which gives 96 nA.
+
+4.3 Synthesis
+-------------
+
+dfflibmap gave one reset inverter per flip-flop, which opt_merge after it now
+shares. iopadmap left the outputs undriven unless the Liberty file was read
+with read_liberty -lib first.
+
+5 Benches
+=========
+
+5.1 In-place DC loop gain
+-------------------------
+
+The loop bench reads each loop gain from the error at the op-amp's inputs with
+the source at the non-inverting input. For A1 this gave 61.7 dB at 10 Hz, while
+the same op-amp read 51.4 dB with the source on VREF. The non-inverting source
+moves A1's input common mode, and A1's common-mode gain is not small against
+its differential gain, so the first method inflates the DC figure. The phase
+margin is still read with the first method, where the error is large, and
+A1's DC gain is read with the source on VREF.
+
+5.2 Results of an operating point
+---------------------------------
+
+Every op or tran opens a new plot, and a vector made with let before it can no
+longer be read. The gain and follower benches carry their results across
+analyses in variables.
+
+5.3 Meas print-outs
+-------------------
+
+signoff reads every name = number line of a run, and meas prints its own
+result in seconds or hertz. Meas results that are not figures are written to
+meas.log.

@@ -102,7 +102,7 @@ one case held when simulated.
        and no acquisition time is given.
      - moderate
      - The system bench joins a discharged 2 pF through a transmission gate
-       25 us after READY and measures the return to within 0.5 % of the
+       175 us after PD falls (about 22 us after READY) and measures the return to within 0.5 % of the
        settled output (t_acquire_us). It takes 12.2 us at tt, 16.2 us at
        slow and 8.8 us at fast, so a sampler that tracks for half a clock
        period (15.3 us) is too short at slow. The datasheet gives a minimum

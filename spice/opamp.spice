@@ -51,7 +51,7 @@ Xload7      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 
 Xinn        dinn     inn      tap0     tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
 Xinp        n1       inp      tap32    tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
 
-* BEGIN written by flow/opamp_trim.py, change the script and not these lines
+* BEGIN written by spice/opamp_trim.py, change the script and not these lines
 
 * ---------------------------------------------------------------------------
 * trim string
@@ -157,7 +157,7 @@ Xsw0_29     tap29    tb0      s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng
 Xsw0_30     tap30    t0       s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_31     tap31    tb0      s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* END written by flow/opamp_trim.py
+* END written by spice/opamp_trim.py
 
 * ---------------------------------------------------------------------------
 * mirror load

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "flow" / "opamp_trim.py"
+SCRIPT = ROOT / "spice" / "opamp_trim.py"
 spec = importlib.util.spec_from_file_location("opamp_trim", SCRIPT)
 opamp_trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(opamp_trim)

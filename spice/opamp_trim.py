@@ -14,8 +14,8 @@ from pathlib import Path
 
 BITS = 5
 SEGMENTS = 1 << BITS
-BEGIN = "* BEGIN written by flow/opamp_trim.py, change the script and not these lines"
-END = "* END written by flow/opamp_trim.py"
+BEGIN = "* BEGIN written by spice/opamp_trim.py, change the script and not these lines"
+END = "* END written by spice/opamp_trim.py"
 
 # 546 ohm = 645 ohm / n at n = 1.18, rppd at 1 um wide
 STRING = "rppd w=1u l=1.85u"

@@ -66,7 +66,8 @@ rol     opo vref 1meg
 * ---------------------------------------------------------------- run
 .control
 save all vseq#branch vbias#branch vexc#branch vamp#branch vopamp#branch
-tran 20n 370u
+* The step is held to 10 ns, because with 20 ns it collapsed on a CLK edge at slow.
+tran 20n 370u 0 10n
 
 let vth = 0.6
 let tclk = 1 / 32768

@@ -35,7 +35,10 @@ xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 
 * ---------------------------------------------------------------- run
+* Newton fails at slow, -20 C, so the operating point falls back to a transient.
+* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
 .control
+optran 1 1 1 1u 2m 0
 save v(inp) v(inn) v(vout) v(vref)
 
 * Each op makes a new plot, so results are carried in variables.

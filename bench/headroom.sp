@@ -44,7 +44,10 @@ rkt   kt    0 1meg
 * ---------------------------------------------------------------- run
 * Codes 0 and 31 put the whole string on one side, the worst drop for
 * that device, so A2 is read at both ends and A1 at its strapped centre.
+* Newton fails at slow, -20 C, so the operating point falls back to a transient.
+* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
 .control
+optran 1 1 1 1u 2m 0
 save all
 let tail_vsd = 10
 let pair_vsd = 10

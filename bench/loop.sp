@@ -16,16 +16,20 @@ milbridge loop gains of A1 and A2 in place
 
 * ---------------------------------------------------------------- supplies
 vdd   vdd   0 {vdd}
-vrs   vrs   0 dc {vref} ac 0
+vrs   vrs   0 dc {vref} ac {ac_ref}
 rref  vrs   vref 1k
 ven   ens   0 {vdd}
 ren   ens   en 1k
 
 * ---------------------------------------------------------------- inputs
+.param ac_ref = 0
+.param ac_inp = 0
+.param ac_inn = 0
+
 * bridge output resistance of 5 kohm, common mode at the bridge's
 vcm   cm    0 {0.4875*vdd}
-vacp  cm    inps dc 0 ac 0
-vacn  cm    inns dc 0 ac 0
+vacp  cm    inps dc 0 ac {ac_inp}
+vacn  cm    inns dc 0 ac {ac_inn}
 rinp  inps  inp 5k
 rinn  inns  inn 5k
 
@@ -35,11 +39,18 @@ xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 
 * ---------------------------------------------------------------- run
+* Newton fails at slow, -20 C, so the operating point falls back to a transient.
+* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
 .control
+optran 1 1 1 1u 2m 0
 save v(inp) v(inn) v(vout) v(xamp.out1) v(xamp.fb1) v(xamp.fb2)
 
+* Each analysis starts from a reset circuit, because at slow the operating
+* point fails to converge from the previous analysis's solution.
+
 * A1 loop
-alter vacn ac = 1
+alterparam ac_inn = 1
+reset
 ac dec 40 10 100meg
 let t1 = v(xamp.fb1) / (v(inn) - v(xamp.fb1))
 let t1_db = db(t1)
@@ -58,8 +69,9 @@ else
 end
 
 * A2 loop
-alter vacn ac = 0
-alter vacp ac = 1
+alterparam ac_inn = 0
+alterparam ac_inp = 1
+reset
 ac dec 40 10 100meg
 let t2 = v(xamp.fb2) / (v(inp) - v(xamp.fb2))
 let t2_db = db(t2)
@@ -77,8 +89,9 @@ else
 end
 
 * A1 open-loop gain in place
-alter vacp ac = 0
-alter vrs ac = 1
+alterparam ac_inp = 0
+alterparam ac_ref = 1
+reset
 ac dec 10 1 10
 let a1 = -v(xamp.out1) / v(xamp.fb1)
 let a1_gain_db = db(a1)[0]

@@ -33,7 +33,10 @@ xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 
 * ---------------------------------------------------------------- run
+* Newton fails at slow, -20 C, so the operating point falls back to a transient.
+* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
 .control
+optran 1 1 1 1u 2m 0
 noise v(vout) vin dec 20 1 1k 1
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total

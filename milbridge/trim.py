@@ -100,8 +100,11 @@ cload vout 0 2p
 * trim code
 {code_sources}
 
+* The transient fallback of the operating point runs for 2 ms, because its
+* default 10 us leaves the op-amps unsettled at -20 C.
 .control
 set noaskquit
+optran 1 1 1 1u 2m 0
 {analyses}
 quit
 .endc

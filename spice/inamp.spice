@@ -15,15 +15,20 @@ xa2 vdd vss inp fb2 vout ibn2 amp_en t4 t3 t2 t1 t0 opamp
 * Rc, Rd: units of R_C = 100 kohm, 192 um x 0.5 um
 * Rb/Ra = Rd/Rc = 31 from identical units, so the gain is 1 + Rd/Rc = 32
 xra    out1 fb1 vss rppd w=0.5u l=76.65u
-xrb1   fb1  rb1 vss rppd w=0.5u l=76.65u
-xrb2   rb1  rb2 vss rppd w=0.5u l=76.65u
-xrb3   rb2  rb3 vss rppd w=0.5u l=76.65u
-xrb4   rb3  rb4 vss rppd w=0.5u l=76.65u
-xrb5   rb4  rb5 vss rppd w=0.5u l=76.65u
-xrb6   rb5  rb6 vss rppd w=0.5u l=76.65u
-xrb7   rb6  rb7 vss rppd w=0.5u l=76.65u
-xrb8   rb7  rb8 vss rppd w=0.5u l=76.65u
-xrb9   rb8  rb9 vss rppd w=0.5u l=76.65u
+xrc    out1 fb2 vss rppd w=0.5u l=192u
+
+* BEGIN written by spice/inamp_gain.py, change the script and not these lines
+
+* Rb, 31 units of R_A from FB1 to VREF
+xrb1   fb1  rb1  vss rppd w=0.5u l=76.65u
+xrb2   rb1  rb2  vss rppd w=0.5u l=76.65u
+xrb3   rb2  rb3  vss rppd w=0.5u l=76.65u
+xrb4   rb3  rb4  vss rppd w=0.5u l=76.65u
+xrb5   rb4  rb5  vss rppd w=0.5u l=76.65u
+xrb6   rb5  rb6  vss rppd w=0.5u l=76.65u
+xrb7   rb6  rb7  vss rppd w=0.5u l=76.65u
+xrb8   rb7  rb8  vss rppd w=0.5u l=76.65u
+xrb9   rb8  rb9  vss rppd w=0.5u l=76.65u
 xrb10  rb9  rb10 vss rppd w=0.5u l=76.65u
 xrb11  rb10 rb11 vss rppd w=0.5u l=76.65u
 xrb12  rb11 rb12 vss rppd w=0.5u l=76.65u
@@ -47,16 +52,16 @@ xrb29  rb28 rb29 vss rppd w=0.5u l=76.65u
 xrb30  rb29 rb30 vss rppd w=0.5u l=76.65u
 xrb31  rb30 vref vss rppd w=0.5u l=76.65u
 
-xrc    out1 fb2 vss rppd w=0.5u l=192u
-xrd1   fb2  rd1 vss rppd w=0.5u l=192u
-xrd2   rd1  rd2 vss rppd w=0.5u l=192u
-xrd3   rd2  rd3 vss rppd w=0.5u l=192u
-xrd4   rd3  rd4 vss rppd w=0.5u l=192u
-xrd5   rd4  rd5 vss rppd w=0.5u l=192u
-xrd6   rd5  rd6 vss rppd w=0.5u l=192u
-xrd7   rd6  rd7 vss rppd w=0.5u l=192u
-xrd8   rd7  rd8 vss rppd w=0.5u l=192u
-xrd9   rd8  rd9 vss rppd w=0.5u l=192u
+* Rd, 31 units of R_C from FB2 to VOUT
+xrd1   fb2  rd1  vss rppd w=0.5u l=192u
+xrd2   rd1  rd2  vss rppd w=0.5u l=192u
+xrd3   rd2  rd3  vss rppd w=0.5u l=192u
+xrd4   rd3  rd4  vss rppd w=0.5u l=192u
+xrd5   rd4  rd5  vss rppd w=0.5u l=192u
+xrd6   rd5  rd6  vss rppd w=0.5u l=192u
+xrd7   rd6  rd7  vss rppd w=0.5u l=192u
+xrd8   rd7  rd8  vss rppd w=0.5u l=192u
+xrd9   rd8  rd9  vss rppd w=0.5u l=192u
 xrd10  rd9  rd10 vss rppd w=0.5u l=192u
 xrd11  rd10 rd11 vss rppd w=0.5u l=192u
 xrd12  rd11 rd12 vss rppd w=0.5u l=192u
@@ -79,6 +84,8 @@ xrd28  rd27 rd28 vss rppd w=0.5u l=192u
 xrd29  rd28 rd29 vss rppd w=0.5u l=192u
 xrd30  rd29 rd30 vss rppd w=0.5u l=192u
 xrd31  rd30 vout vss rppd w=0.5u l=192u
+
+* END written by spice/inamp_gain.py
 
 * ---------------------------------------------------------------- VOUT clamp
 * transmission gate to VREF while AMP_EN is low, about 3 kohm at slow

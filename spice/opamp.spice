@@ -5,21 +5,75 @@
 .subckt opamp vdd vss inp inn out ibias en t4 t3 t2 t1 t0
 
 * ---------------------------------------------------------------------------
-* enable and trim inverters
+* enable and trim gates
 * ---------------------------------------------------------------------------
 * minimum length, so the off leakage at 85 C stays near 1 nA
 Xenp        enb      en       vdd      vdd      sg13_lv_pmos w=0.5u   l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xenn        enb      en       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt4p        tb4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt4n        tb4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt3p        tb3      t3       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt3n        tb3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt2p        tb2      t2       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt2n        tb2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt1p        tb1      t1       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt1n        tb1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt0p        tb0      t0       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xt0n        tb0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* BEGIN written by spice/opamp_trim.py, change the script and not these lines
+
+* Each bit reaches the tap tree through two NOR gates with ENB, so every tree
+* gate is low in power-down. The tree's nodes then leak only towards VSS,
+* where a gate at VDD would hold them up at -20 C.
+* tg = t and en, tb = not t and en, all static, so every device is 0.3 um
+* bit 4
+Xt4p        tn4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt4n        tn4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg4pa       ga4      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg4pb       tg4      tn4      ga4      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg4na       tg4      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg4nb       tg4      tn4      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb4pa       gb4      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb4pb       tb4      t4       gb4      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb4na       tb4      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb4nb       tb4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* bit 3
+Xt3p        tn3      t3       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt3n        tn3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg3pa       ga3      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg3pb       tg3      tn3      ga3      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg3na       tg3      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg3nb       tg3      tn3      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb3pa       gb3      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb3pb       tb3      t3       gb3      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb3na       tb3      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb3nb       tb3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* bit 2
+Xt2p        tn2      t2       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt2n        tn2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg2pa       ga2      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg2pb       tg2      tn2      ga2      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg2na       tg2      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg2nb       tg2      tn2      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb2pa       gb2      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb2pb       tb2      t2       gb2      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb2na       tb2      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb2nb       tb2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* bit 1
+Xt1p        tn1      t1       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt1n        tn1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg1pa       ga1      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg1pb       tg1      tn1      ga1      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg1na       tg1      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg1nb       tg1      tn1      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb1pa       gb1      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb1pb       tb1      t1       gb1      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb1na       tb1      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb1nb       tb1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* bit 0
+Xt0p        tn0      t0       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xt0n        tn0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg0pa       ga0      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg0pb       tg0      tn0      ga0      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg0na       tg0      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg0nb       tg0      tn0      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb0pa       gb0      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb0pb       tb0      t0       gb0      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb0na       tb0      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb0nb       tb0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* END written by spice/opamp_trim.py
 
 * ---------------------------------------------------------------------------
 * bias diode and PMOS mirrors
@@ -94,67 +148,67 @@ Xr31        tap31    tap32    vss      rppd w=1u l=1.85u
 * tap switch tree
 * ---------------------------------------------------------------------------
 * Code k selects tap k. At 2 um each switch drops under 2 mV at 1 uA, slow and -20 C.
-Xsw4_0      s4_0     t4       tail     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw4_0      s4_0     tg4      tail     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw4_1      s4_1     tb4      tail     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw3_0      s3_0     t3       s4_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_0      s3_0     tg3      s4_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw3_1      s3_1     tb3      s4_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw3_2      s3_2     t3       s4_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw3_2      s3_2     tg3      s4_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw3_3      s3_3     tb3      s4_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw2_0      s2_0     t2       s3_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_0      s2_0     tg2      s3_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2_1      s2_1     tb2      s3_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw2_2      s2_2     t2       s3_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_2      s2_2     tg2      s3_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2_3      s2_3     tb2      s3_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw2_4      s2_4     t2       s3_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_4      s2_4     tg2      s3_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2_5      s2_5     tb2      s3_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw2_6      s2_6     t2       s3_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw2_6      s2_6     tg2      s3_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw2_7      s2_7     tb2      s3_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_0      s1_0     t1       s2_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_0      s1_0     tg1      s2_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_1      s1_1     tb1      s2_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_2      s1_2     t1       s2_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_2      s1_2     tg1      s2_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_3      s1_3     tb1      s2_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_4      s1_4     t1       s2_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_4      s1_4     tg1      s2_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_5      s1_5     tb1      s2_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_6      s1_6     t1       s2_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_6      s1_6     tg1      s2_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_7      s1_7     tb1      s2_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_8      s1_8     t1       s2_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_8      s1_8     tg1      s2_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_9      s1_9     tb1      s2_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_10     s1_10    t1       s2_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_10     s1_10    tg1      s2_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_11     s1_11    tb1      s2_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_12     s1_12    t1       s2_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_12     s1_12    tg1      s2_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_13     s1_13    tb1      s2_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw1_14     s1_14    t1       s2_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw1_14     s1_14    tg1      s2_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw1_15     s1_15    tb1      s2_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_0      tap0     t0       s1_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_0      tap0     tg0      s1_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_1      tap1     tb0      s1_0     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_2      tap2     t0       s1_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_2      tap2     tg0      s1_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_3      tap3     tb0      s1_1     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_4      tap4     t0       s1_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_4      tap4     tg0      s1_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_5      tap5     tb0      s1_2     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_6      tap6     t0       s1_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_6      tap6     tg0      s1_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_7      tap7     tb0      s1_3     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_8      tap8     t0       s1_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_8      tap8     tg0      s1_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_9      tap9     tb0      s1_4     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_10     tap10    t0       s1_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_10     tap10    tg0      s1_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_11     tap11    tb0      s1_5     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_12     tap12    t0       s1_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_12     tap12    tg0      s1_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_13     tap13    tb0      s1_6     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_14     tap14    t0       s1_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_14     tap14    tg0      s1_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_15     tap15    tb0      s1_7     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_16     tap16    t0       s1_8     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_16     tap16    tg0      s1_8     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_17     tap17    tb0      s1_8     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_18     tap18    t0       s1_9     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_18     tap18    tg0      s1_9     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_19     tap19    tb0      s1_9     tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_20     tap20    t0       s1_10    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_20     tap20    tg0      s1_10    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_21     tap21    tb0      s1_10    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_22     tap22    t0       s1_11    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_22     tap22    tg0      s1_11    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_23     tap23    tb0      s1_11    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_24     tap24    t0       s1_12    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_24     tap24    tg0      s1_12    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_25     tap25    tb0      s1_12    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_26     tap26    t0       s1_13    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_26     tap26    tg0      s1_13    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_27     tap27    tb0      s1_13    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_28     tap28    t0       s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_28     tap28    tg0      s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_29     tap29    tb0      s1_14    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xsw0_30     tap30    t0       s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xsw0_30     tap30    tg0      s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xsw0_31     tap31    tb0      s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * END written by spice/opamp_trim.py

@@ -2,10 +2,10 @@
 # ---------------------------------------------------------------------------
 # opamp_trim.py  op-amp trim string and tap tree
 # ---------------------------------------------------------------------------
-"""Print the trim string and tap switch tree of spice/opamp.spice.
+"""Print the trim gates, trim string and tap tree of spice/opamp.spice.
 
-The two sections sit between the markers BEGIN and END in the op-amp's file.
-With --check the file's lines are compared with the output instead.
+Each part sits between a BEGIN and an END marker in the op-amp's file, the
+gates first. With --check the file's lines are compared with the output.
 """
 
 import argparse
@@ -16,6 +16,7 @@ BITS = 5
 SEGMENTS = 1 << BITS
 BEGIN = "* BEGIN written by spice/opamp_trim.py, change the script and not these lines"
 END = "* END written by spice/opamp_trim.py"
+SMALL = "ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u"
 
 # 546 ohm = 645 ohm / n at n = 1.18, rppd at 1 um wide
 STRING = "rppd w=1u l=1.85u"
@@ -33,7 +34,36 @@ def tree_node(level, index):
     return f"tap{index}" if level == 0 else f"s{level}_{index}"
 
 
-def sections():
+def device(name, drain, gate, source, bulk, kind):
+    return row(name, drain, gate, source, bulk,
+               f"sg13_lv_{kind} w=0.3u   l=0.13u {SMALL}")
+
+
+def gates():
+    lines = [BEGIN,
+             "",
+             "* Each bit reaches the tap tree through two NOR gates with ENB, so every tree",
+             "* gate is low in power-down. The tree's nodes then leak only towards VSS,",
+             "* where a gate at VDD would hold them up at -20 C.",
+             "* tg = t and en, tb = not t and en, all static, so every device is 0.3 um"]
+    for bit in range(BITS - 1, -1, -1):
+        t, tn, tg, tb = f"t{bit}", f"tn{bit}", f"tg{bit}", f"tb{bit}"
+        lines += [f"* bit {bit}",
+                  device(f"Xt{bit}p", tn, t, "vdd", "vdd", "pmos"),
+                  device(f"Xt{bit}n", tn, t, "vss", "vss", "nmos"),
+                  device(f"Xg{bit}pa", f"ga{bit}", "enb", "vdd", "vdd", "pmos"),
+                  device(f"Xg{bit}pb", tg, tn, f"ga{bit}", "vdd", "pmos"),
+                  device(f"Xg{bit}na", tg, "enb", "vss", "vss", "nmos"),
+                  device(f"Xg{bit}nb", tg, tn, "vss", "vss", "nmos"),
+                  device(f"Xb{bit}pa", f"gb{bit}", "enb", "vdd", "vdd", "pmos"),
+                  device(f"Xb{bit}pb", tb, t, f"gb{bit}", "vdd", "pmos"),
+                  device(f"Xb{bit}na", tb, "enb", "vss", "vss", "nmos"),
+                  device(f"Xb{bit}nb", tb, t, "vss", "vss", "nmos")]
+    lines += ["", END]
+    return lines
+
+
+def tree():
     lines = [BEGIN,
              "",
              "* ---------------------------------------------------------------------------",
@@ -52,34 +82,48 @@ def sections():
     for level in range(BITS - 1, -1, -1):
         for index in range(1 << (BITS - level)):
             parent = "tail" if level == BITS - 1 else f"s{level + 1}_{index // 2}"
-            gate = f"t{level}" if index % 2 == 0 else f"tb{level}"
+            gate = f"tg{level}" if index % 2 == 0 else f"tb{level}"
             lines.append(row(f"Xsw{level}_{index}", tree_node(level, index),
                              gate, parent, "tail", SWITCH))
     lines += ["", END]
     return lines
 
 
+def sections():
+    return gates() + tree()
+
+
 def file_sections(text):
+    """The lines of every marked part of a file, in order, markers included."""
     lines = text.splitlines()
-    try:
-        start = lines.index(BEGIN)
-        stop = lines.index(END)
-    except ValueError:
+    kept, inside = [], False
+    for line in lines:
+        if line == BEGIN:
+            if inside:
+                raise SystemExit("opamp_trim: BEGIN inside a marked part")
+            inside = True
+        if inside:
+            kept.append(line)
+        if line == END:
+            if not inside:
+                raise SystemExit("opamp_trim: END outside a marked part")
+            inside = False
+    if inside or not kept:
         raise SystemExit("opamp_trim: markers not found in the op-amp file")
-    return lines[start:stop + 1]
+    return kept
 
 
 def selected_taps(text, code):
     """Taps that the tree joins to the tail at a trim code, read from a netlist.
 
-    A PMOS switch conducts when its gate is low: t<b> at bit b = 0 and tb<b>
+    A PMOS switch conducts when its gate is low: tg<b> at bit b = 0 and tb<b>
     at bit b = 1. The result for a sound tree is exactly [f"tap{code}"].
     """
     if not 0 <= code < SEGMENTS:
         raise ValueError(f"trim code {code} outside 0..{SEGMENTS - 1}")
     low = set()
     for bit in range(BITS):
-        low.add(f"tb{bit}" if code >> bit & 1 else f"t{bit}")
+        low.add(f"tb{bit}" if code >> bit & 1 else f"tg{bit}")
 
     edges = {}
     switches = 0
@@ -113,7 +157,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.check is None:
-        print("\n".join(sections()))
+        print("\n".join(gates()))
+        print()
+        print("\n".join(tree()))
         return 0
     if file_sections(args.check.read_text()) != sections():
         print(f"opamp_trim: {args.check} differs from the generator", file=sys.stderr)

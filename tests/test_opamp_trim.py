@@ -51,7 +51,7 @@ def test_swapped_taps_are_caught():
 
 
 def test_swapped_gate_phase_is_caught():
-    text = OPAMP.replace("Xsw4_0      s4_0     t4 ", "Xsw4_0      s4_0     tb4")
+    text = OPAMP.replace("Xsw4_0      s4_0     tg4", "Xsw4_0      s4_0     tb4")
     assert opamp_trim.selected_taps(text, 0) != ["tap0"]
 
 

@@ -12,8 +12,9 @@ milbridge supply current down and ready, sequencer as kit cells
 .include $ROOT/build/sequencer.spice
 
 * A dfrbpq master latch can flip in one time step on a CLK edge at the
-* default trtol, which sends READY early.
-.option trtol=1
+* default trtol, which sends READY early. With gear the step collapsed on a
+* CLK edge at tt and slow, so this bench integrates with trap.
+.option trtol=1 method=trap
 
 * ---------------------------------------------------------------- timing
 * Four periods down, then the wake-up, then ready. Every average spans
@@ -66,7 +67,6 @@ rol     opo vref 1meg
 * ---------------------------------------------------------------- run
 .control
 save all vseq#branch vbias#branch vexc#branch vamp#branch vopamp#branch
-* The step is held to 10 ns, because with 20 ns it collapsed on a CLK edge at slow.
 tran 20n 370u 0 10n
 
 let vth = 0.6

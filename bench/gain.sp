@@ -1,4 +1,4 @@
-milbridge gain over full scale, inamp at DC
+milbridge gain over full scale, inamp settled after a supply ramp
 * ---------------------------------------------------------------------------
 * gain.sp  inamp gain from -10 mV to +10 mV
 * ---------------------------------------------------------------------------
@@ -9,11 +9,13 @@ milbridge gain over full scale, inamp at DC
 .include $ROOT/spice/inamp.spice
 
 * ---------------------------------------------------------------- supplies
-vdd   vdd   0 {vdd}
-vrs   vrs   0 {vref}
+* Supplies ramp from zero, so the operating point at t = 0 is trivial and the
+* reference starts from the ramp as it does at power-up. At slow and -20 C
+* Newton finds no operating point with the supplies up.
+vdd   vdd   0 pwl(0 0 10u {vdd})
+vrs   vrs   0 pwl(0 0 10u {vref})
 rref  vrs   vref 1k
-ven   ens   0 {vdd}
-ren   ens   en 1k
+ren   vdd   en 1k
 vexc  excb  0 0
 rexc  excb  exc_onb 1k
 
@@ -35,26 +37,27 @@ xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 
 * ---------------------------------------------------------------- run
-* Newton fails at slow, -20 C, so the operating point falls back to a transient.
-* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
 .control
-optran 1 1 1 1u 2m 0
 save v(inp) v(inn) v(vout) v(vref)
 
-* Each op makes a new plot, so results are carried in variables.
+* Each tran makes a new plot, so results are carried in variables.
 alterparam sign = 1
 reset
-op
-let vd = v(inp) - v(inn)
-let vo = v(vout) - v(vref)
+tran 1u 800u
+let vdv = v(inp) - v(inn)
+let vov = v(vout) - v(vref)
+meas tran vd find vdv at = 790u >> meas.log
+meas tran vo find vov at = 790u >> meas.log
 set vd_pos = "$&vd"
 set vo_pos = "$&vo"
 
 alterparam sign = -1
 reset
-op
-let vd = v(inp) - v(inn)
-let vo = v(vout) - v(vref)
+tran 1u 800u
+let vdv = v(inp) - v(inn)
+let vov = v(vout) - v(vref)
+meas tran vd find vdv at = 790u >> meas.log
+meas tran vo find vov at = 790u >> meas.log
 set vd_neg = "$&vd"
 set vo_neg = "$&vo"
 

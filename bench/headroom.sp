@@ -8,14 +8,16 @@ milbridge input-pair headroom, inputs at 0.57 V
 .include $ROOT/spice/inamp.spice
 
 * ---------------------------------------------------------------- supplies
-vdd   vdd   0 {vdd}
-vrs   vrs   0 {vref}
+* Supplies ramp from zero, so the operating point at t = 0 is trivial and the
+* reference starts from the ramp as it does at power-up. At slow and -20 C
+* Newton finds no operating point with the supplies up.
+vdd   vdd   0 pwl(0 0 10u {vdd})
+vrs   vrs   0 pwl(0 0 10u {vref})
 rref  vrs   vref 1k
-ven   ens   0 {vdd}
-ren   ens   en 1k
+ren   vdd   en 1k
 
 * ---------------------------------------------------------------- inputs at 0.57 V through 5 kohm
-vcm   cm    0 0.57
+vcm   cm    0 pwl(0 0 10u 0.57)
 rinp  cm    inp 5k
 rinn  cm    inn 5k
 
@@ -26,16 +28,12 @@ cl    vout 0 2p
 
 * ---------------------------------------------------------------- trim code of A2
 .param code = 0
-vt4   t4s   0 {vdd*code}
-vt3   t3s   0 {vdd*code}
-vt2   t2s   0 {vdd*code}
-vt1   t1s   0 {vdd*code}
-vt0   t0s   0 {vdd*code}
-rt4   t4s   t4 1k
-rt3   t3s   t3 1k
-rt2   t2s   t2 1k
-rt1   t1s   t1 1k
-rt0   t0s   t0 1k
+rt4   tcode t4 1k
+rt3   tcode t3 1k
+rt2   tcode t2 1k
+rt1   tcode t1 1k
+rt0   tcode t0 1k
+etcode tcode 0 vdd 0 {code}
 
 * 4kT/q at the simulated temperature
 bkt   kt    0 v = 4 * 1.380649e-23 * (temper + 273.15) / 1.602176634e-19
@@ -44,33 +42,42 @@ rkt   kt    0 1meg
 * ---------------------------------------------------------------- run
 * Codes 0 and 31 put the whole string on one side, the worst drop for
 * that device, so A2 is read at both ends and A1 at its strapped centre.
-* Newton fails at slow, -20 C, so the operating point falls back to a transient.
-* Its default 10 us leaves the op-amps unsettled, so it runs for 2 ms instead.
+* Each tran makes a new plot, so the least values are carried in variables.
 .control
-optran 1 1 1 1u 2m 0
-save all
-let tail_vsd = 10
-let pair_vsd = 10
+set tail_least = 10
+set pair_least = 10
 foreach code 0 1
   alterparam code = $code
   reset
-  op
-  let a = v(vdd) - v(xamp.xa1.tailm)
-  let b = v(vdd) - v(xamp.xa2.tailm)
-  let tail_vsd = (tail_vsd + a - abs(tail_vsd - a)) / 2
-  let tail_vsd = (tail_vsd + b - abs(tail_vsd - b)) / 2
-  let a = v(xamp.xa1.tap0) - v(xamp.xa1.dinn)
-  let b = v(xamp.xa1.tap32) - v(xamp.xa1.n1)
-  let pair_vsd = (pair_vsd + a - abs(pair_vsd - a)) / 2
-  let pair_vsd = (pair_vsd + b - abs(pair_vsd - b)) / 2
-  let a = v(xamp.xa2.tap0) - v(xamp.xa2.dinn)
-  let b = v(xamp.xa2.tap32) - v(xamp.xa2.n1)
-  let pair_vsd = (pair_vsd + a - abs(pair_vsd - a)) / 2
-  let pair_vsd = (pair_vsd + b - abs(pair_vsd - b)) / 2
-  let four_ut = v(kt)
-  let tail_vsd_mv = 1000 * tail_vsd
-  let pair_sat_margin_mv = 1000 * (pair_vsd - four_ut)
+  tran 1u 800u
+  let tail1 = v(vdd) - v(xamp.xa1.tailm)
+  let tail2 = v(vdd) - v(xamp.xa2.tailm)
+  let pair1n = v(xamp.xa1.tap0) - v(xamp.xa1.dinn)
+  let pair1p = v(xamp.xa1.tap32) - v(xamp.xa1.n1)
+  let pair2n = v(xamp.xa2.tap0) - v(xamp.xa2.dinn)
+  let pair2p = v(xamp.xa2.tap32) - v(xamp.xa2.n1)
+  meas tran tail1_end  find tail1  at = 790u >> meas.log
+  meas tran tail2_end  find tail2  at = 790u >> meas.log
+  meas tran pair1n_end find pair1n at = 790u >> meas.log
+  meas tran pair1p_end find pair1p at = 790u >> meas.log
+  meas tran pair2n_end find pair2n at = 790u >> meas.log
+  meas tran pair2p_end find pair2p at = 790u >> meas.log
+  meas tran four_ut    find v(kt)  at = 790u >> meas.log
+
+  let least = $tail_least
+  foreach value tail1_end tail2_end
+    let least = (least + $value - abs(least - $value)) / 2
+  end
+  set tail_least = "$&least"
+  let least = $pair_least
+  foreach value pair1n_end pair1p_end pair2n_end pair2p_end
+    let least = (least + $value - abs(least - $value)) / 2
+  end
+  set pair_least = "$&least"
+  set four_ut_end = "$&four_ut"
 end
+let tail_vsd_mv = 1000 * $tail_least
+let pair_sat_margin_mv = 1000 * ($pair_least - $four_ut_end)
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "pair_sat_margin_mv = $&pair_sat_margin_mv"
 .endc

@@ -52,6 +52,18 @@ With 4 um minimum-length series switches in the tail and the output load, one
 op-amp drew 29 nA in power-down at ff, 85 C, 1.26 V. The switches were
 narrowed to 1 um, which gives about 12 to 17 nA.
 
+1.6 Tap tree held up in power-down
+----------------------------------
+
+At slow and -20 C the current bench found all 60 inner nodes of the two tap
+trees more than 50 mV above VSS with PD high. The tail and the string were
+pulled to VSS, but half of the tree's PMOS gates sat at VDD through the trim
+inverters. With VGS at zero no switch conducted, and the gate leakage from VDD
+outweighed the junction leakage to VSS in the cold. Each bit now reaches the
+tree through two NOR gates with ENB, so every tree gate is low in power-down
+and each inner node leaks only towards VSS. The current bench then printed no
+floating node at slow (signoff sim current --corner slow).
+
 2 Bias reference
 ================
 
@@ -146,7 +158,31 @@ Every op or tran opens a new plot, and a vector made with let before it can no
 longer be read. The gain and follower benches carry their results across
 analyses in variables.
 
-5.3 Meas print-outs
+5.3 Operating point at slow
+---------------------------
+
+At slow, -20 C and 1.14 V, Newton iteration failed on every inamp deck and
+ngspice fell back to a 10 us transient. That left the op-amps unsettled, and
+the gain bench read an error of -10.5 % where a 600 us transient gave 31.93.
+A 2 ms fallback helped until the order of the gain resistors in the netlist
+changed, after which the fallback itself failed with a time step too small.
+With ideal bias currents Newton converged, so the reference is the cause. The
+gain and headroom benches now ramp the supplies from zero, which makes the
+operating point trivial and starts the reference as at power-up, and read the
+settled values 790 us later. The gain bench then read -0.20 % at slow. The loop
+and noise benches and the trim decks need an operating point and keep the 2 ms
+fallback. The loop bench also resets the circuit before each AC analysis,
+because from the previous solution the fallback failed with a singular matrix.
+
+5.4 Time step on a CLK edge
+---------------------------
+
+The current bench stopped with a time step of 1e-20 s on a CLK edge after the
+wake-up, at slow with a 20 ns step limit and at tt with a 10 ns limit, both
+with gear and trtol at 1. The trap method with a 10 ns limit ran through at
+all three corners, and at tt it gave the same currents within 0.1 %.
+
+5.5 Meas print-outs
 -------------------
 
 signoff reads every name = number line of a run, and meas prints its own

@@ -62,7 +62,10 @@ inverters. With VGS at zero no switch conducted, and the gate leakage from VDD
 outweighed the junction leakage to VSS in the cold. Each bit now reaches the
 tree through two NOR gates with ENB, so every tree gate is low in power-down
 and each inner node leaks only towards VSS. The current bench then printed no
-floating node at slow (signoff sim current --corner slow).
+floating node at slow (signoff sim current --corner slow). With a PMOS on ENB
+in each NOR gate the power-down current at fast rose from 134 nA to 152 nA, so
+the ten gates of an op-amp now share one 1 um long header, which brought it
+back to 134 nA.
 
 2 Bias reference
 ================

@@ -16,60 +16,52 @@ Xenn        enb      en       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng
 * Each bit reaches the tap tree through two NOR gates with ENB, so every tree
 * gate is low in power-down. The tree's nodes then leak only towards VSS,
 * where a gate at VDD would hold them up at -20 C.
-* tg = t and en, tb = not t and en, all static, so every device is 0.3 um
+* tg = t and en, tb = not t and en. The NOR gates share one PMOS header on
+* ENB, 1 um long, so that power-down leaves one weak leaking device.
+Xgate_head  vddt     enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 4
 Xt4p        tn4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt4n        tn4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg4pa       ga4      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg4pb       tg4      tn4      ga4      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg4p        tg4      tn4      vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg4na       tg4      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg4nb       tg4      tn4      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb4pa       gb4      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb4pb       tb4      t4       gb4      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb4p        tb4      t4       vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb4na       tb4      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb4nb       tb4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 3
 Xt3p        tn3      t3       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt3n        tn3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg3pa       ga3      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg3pb       tg3      tn3      ga3      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg3p        tg3      tn3      vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg3na       tg3      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg3nb       tg3      tn3      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb3pa       gb3      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb3pb       tb3      t3       gb3      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb3p        tb3      t3       vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb3na       tb3      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb3nb       tb3      t3       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 2
 Xt2p        tn2      t2       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt2n        tn2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg2pa       ga2      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg2pb       tg2      tn2      ga2      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg2p        tg2      tn2      vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg2na       tg2      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg2nb       tg2      tn2      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb2pa       gb2      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb2pb       tb2      t2       gb2      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb2p        tb2      t2       vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb2na       tb2      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb2nb       tb2      t2       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 1
 Xt1p        tn1      t1       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt1n        tn1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg1pa       ga1      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg1pb       tg1      tn1      ga1      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg1p        tg1      tn1      vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg1na       tg1      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg1nb       tg1      tn1      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb1pa       gb1      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb1pb       tb1      t1       gb1      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb1p        tb1      t1       vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb1na       tb1      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb1nb       tb1      t1       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 0
 Xt0p        tn0      t0       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt0n        tn0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg0pa       ga0      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xg0pb       tg0      tn0      ga0      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xg0p        tg0      tn0      vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg0na       tg0      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xg0nb       tg0      tn0      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb0pa       gb0      enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xb0pb       tb0      t0       gb0      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xb0p        tb0      t0       vddt     vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb0na       tb0      enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xb0nb       tb0      t0       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

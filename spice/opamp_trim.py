@@ -45,18 +45,19 @@ def gates():
              "* Each bit reaches the tap tree through two NOR gates with ENB, so every tree",
              "* gate is low in power-down. The tree's nodes then leak only towards VSS,",
              "* where a gate at VDD would hold them up at -20 C.",
-             "* tg = t and en, tb = not t and en, all static, so every device is 0.3 um"]
+             "* tg = t and en, tb = not t and en. The NOR gates share one PMOS header on",
+             "* ENB, 1 um long, so that power-down leaves one weak leaking device.",
+             row("Xgate_head", "vddt", "enb", "vdd", "vdd",
+                 f"sg13_lv_pmos w=0.3u   l=1u {SMALL}")]
     for bit in range(BITS - 1, -1, -1):
         t, tn, tg, tb = f"t{bit}", f"tn{bit}", f"tg{bit}", f"tb{bit}"
         lines += [f"* bit {bit}",
                   device(f"Xt{bit}p", tn, t, "vdd", "vdd", "pmos"),
                   device(f"Xt{bit}n", tn, t, "vss", "vss", "nmos"),
-                  device(f"Xg{bit}pa", f"ga{bit}", "enb", "vdd", "vdd", "pmos"),
-                  device(f"Xg{bit}pb", tg, tn, f"ga{bit}", "vdd", "pmos"),
+                  device(f"Xg{bit}p", tg, tn, "vddt", "vdd", "pmos"),
                   device(f"Xg{bit}na", tg, "enb", "vss", "vss", "nmos"),
                   device(f"Xg{bit}nb", tg, tn, "vss", "vss", "nmos"),
-                  device(f"Xb{bit}pa", f"gb{bit}", "enb", "vdd", "vdd", "pmos"),
-                  device(f"Xb{bit}pb", tb, t, f"gb{bit}", "vdd", "pmos"),
+                  device(f"Xb{bit}p", tb, t, "vddt", "vdd", "pmos"),
                   device(f"Xb{bit}na", tb, "enb", "vss", "vss", "nmos"),
                   device(f"Xb{bit}nb", tb, t, "vss", "vss", "nmos")]
     lines += ["", END]

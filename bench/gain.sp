@@ -46,8 +46,13 @@ reset
 tran 1u 800u
 let vdv = v(inp) - v(inn)
 let vov = v(vout) - v(vref)
+let vd = -999
+let vo = -999
 meas tran vd find vdv at = 790u >> meas.log
 meas tran vo find vov at = 790u >> meas.log
+if vd = -999 | vo = -999
+  echo "error: the settled input or output was not measured"
+end
 set vd_pos = "$&vd"
 set vo_pos = "$&vo"
 
@@ -56,8 +61,13 @@ reset
 tran 1u 800u
 let vdv = v(inp) - v(inn)
 let vov = v(vout) - v(vref)
+let vd = -999
+let vo = -999
 meas tran vd find vdv at = 790u >> meas.log
 meas tran vo find vov at = 790u >> meas.log
+if vd = -999 | vo = -999
+  echo "error: the settled input or output was not measured"
+end
 set vd_neg = "$&vd"
 set vo_neg = "$&vo"
 

@@ -56,6 +56,13 @@ foreach code 0 1
   let pair1p = v(xamp.xa1.tap32) - v(xamp.xa1.n1)
   let pair2n = v(xamp.xa2.tap0) - v(xamp.xa2.dinn)
   let pair2p = v(xamp.xa2.tap32) - v(xamp.xa2.n1)
+  let tail1_end = -999
+  let tail2_end = -999
+  let pair1n_end = -999
+  let pair1p_end = -999
+  let pair2n_end = -999
+  let pair2p_end = -999
+  let four_ut = -999
   meas tran tail1_end  find tail1  at = 790u >> meas.log
   meas tran tail2_end  find tail2  at = 790u >> meas.log
   meas tran pair1n_end find pair1n at = 790u >> meas.log
@@ -63,6 +70,11 @@ foreach code 0 1
   meas tran pair2n_end find pair2n at = 790u >> meas.log
   meas tran pair2p_end find pair2p at = 790u >> meas.log
   meas tran four_ut    find v(kt)  at = 790u >> meas.log
+  foreach name tail1_end tail2_end pair1n_end pair1p_end pair2n_end pair2p_end four_ut
+    if $name = -999
+      echo "error: $name was not measured"
+    end
+  end
 
   let least = $tail_least
   foreach value tail1_end tail2_end

@@ -80,19 +80,20 @@ trim search, code {code}
 .include {netlist}
 .include {root}/spice/inamp.spice
 
-* supplies and reference
-vdd  vdd 0 {vdd}
-vrs  vrs 0 {vref}
+* Every source ramps from zero, so the operating point at t = 0 is trivial and
+* the reference starts as at power-up. Newton finds no operating point with
+* the supplies up at -20 C.
+vdd  vdd 0 pwl(0 0 10u {vdd})
+vrs  vrs 0 pwl(0 0 10u {vref})
 rref vrs vref 1k
 
 * bridge at balance: both arms through the bridge's 5 kohm output resistance
-vcm  cm 0 {{0.4875*{vdd}}}
+vcm  cm 0 pwl(0 0 10u {{0.4875*{vdd}}})
 rinp cm inp 5k
 rinn cm inn 5k
 
 * bias and amplifier, enabled
-ven  en 0 {vdd}
-ren  en amp_en 1k
+ren  vdd amp_en 1k
 xbias vdd 0 amp_en ibn1 ibn2 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cload vout 0 2p
@@ -100,11 +101,8 @@ cload vout 0 2p
 * trim code
 {code_sources}
 
-* The transient fallback of the operating point runs for 2 ms, because its
-* default 10 us leaves the op-amps unsettled at -20 C.
 .control
 set noaskquit
-optran 1 1 1 1u 2m 0
 {analyses}
 quit
 .endc
@@ -116,19 +114,30 @@ def code_sources(code, vdd):
     lines = []
     for index, bit in enumerate(bits_of(code)):
         pin = BITS - 1 - index
-        lines.append(f"vt{pin} ts{pin} 0 {vdd if bit else 0}")
+        lines.append(f"vt{pin} ts{pin} 0 pwl(0 0 10u {vdd if bit else 0})")
         lines.append(f"rt{pin} ts{pin} t{pin} 1k")
     return "\n".join(lines)
 
 
 def analyses(temps):
+    """Settle after the supply ramp at each temperature and print the offset.
+
+    A failed meas keeps its old value, so each starts from a marker that an
+    unmeasured output leaves in place.
+    """
     lines = []
     for index, temp in enumerate(temps):
         if temp is not None:
             lines.append(f"option temp={temp:g}")
-        lines.append("op")
-        lines.append(f"let offset_{index} = 1000 * (v(vout) - v(vref)) / {GAIN:g}")
-        lines.append(f'echo "offset_{index}_mv = $&offset_{index}"')
+        lines += ["tran 1u 800u",
+                  "let output = v(vout) - v(vref)",
+                  "let settled = -999",
+                  "meas tran settled find output at = 790u >> meas.log",
+                  "if settled = -999",
+                  f'  echo "error: offset_{index} was not measured"',
+                  "end",
+                  f"let offset_{index} = 1000 * settled / {GAIN:g}",
+                  f'echo "offset_{index}_mv = $&offset_{index}"']
     return "\n".join(lines)
 
 

@@ -17,8 +17,10 @@ Xenn        enb      en       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng
 * gate is low in power-down. The tree's nodes then leak only towards VSS,
 * where a gate at VDD would hold them up at -20 C.
 * tg = t and en, tb = not t and en. The NOR gates share one PMOS header on
-* ENB, 1 um long, so that power-down leaves one weak leaking device.
-Xgate_head  vddt     enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* ENB, so that power-down leaves one leaking device instead of ten. A long
+* header left VDDT so weakly driven during a supply ramp at slow that the
+* simulation stopped, so it is minimum length.
+Xgate_head  vddt     enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 4
 Xt4p        tn4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt4n        tn4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -46,9 +46,10 @@ def gates():
              "* gate is low in power-down. The tree's nodes then leak only towards VSS,",
              "* where a gate at VDD would hold them up at -20 C.",
              "* tg = t and en, tb = not t and en. The NOR gates share one PMOS header on",
-             "* ENB, 1 um long, so that power-down leaves one weak leaking device.",
-             row("Xgate_head", "vddt", "enb", "vdd", "vdd",
-                 f"sg13_lv_pmos w=0.3u   l=1u {SMALL}")]
+             "* ENB, so that power-down leaves one leaking device instead of ten. A long",
+             "* header left VDDT so weakly driven during a supply ramp at slow that the",
+             "* simulation stopped, so it is minimum length.",
+             device("Xgate_head", "vddt", "enb", "vdd", "vdd", "pmos")]
     for bit in range(BITS - 1, -1, -1):
         t, tn, tg, tb = f"t{bit}", f"tn{bit}", f"tg{bit}", f"tb{bit}"
         lines += [f"* bit {bit}",

@@ -63,8 +63,9 @@ def test_bits_msb_first():
 
 def test_code_sources_drive_pins():
     text = trim.code_sources(16, "1.2")
-    assert "vt4 ts4 0 1.2" in text
-    assert "vt0 ts0 0 0" in text
+    assert "vt4 ts4 0 pwl(0 0 10u 1.2)" in text
+    assert "vt0 ts0 0 pwl(0 0 10u 0)" in text
+    assert "vt3 ts3 0 pwl(0 0 10u 0)" in text
 
 
 # ---------------------------------------------------------------- refusals

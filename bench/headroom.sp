@@ -8,22 +8,26 @@ milbridge input-pair headroom, inputs at 0.57 V
 .include $ROOT/spice/inamp.spice
 
 * ---------------------------------------------------------------- supplies
-* Supplies ramp from zero, so the operating point at t = 0 is trivial and the
-* reference starts from the ramp as it does at power-up. At slow and -20 C
-* Newton finds no operating point with the supplies up.
-vdd   vdd   0 pwl(0 0 10u {vdd})
-vrs   vrs   0 pwl(0 0 10u {vref})
+* The macro starts powered down, where the operating point converges. The
+* reference is enabled at 1 us and the amplifier at 40 us, in the sequencer's
+* order. Newton finds no operating point with both enabled at slow, and with
+* one enable for both the transient stopped on a time step.
+vdd   vdd   0 {vdd}
+vrs   vrs   0 {vref}
 rref  vrs   vref 1k
-ren   vdd   en 1k
+ven   ens   0 pwl(0 0 1u 0 1.01u {vdd})
+ren   ens   en 1k
+vamp  ams   0 pwl(0 0 40u 0 40.01u {vdd})
+ramp  ams   amp_en 1k
 
 * ---------------------------------------------------------------- inputs at 0.57 V through 5 kohm
-vcm   cm    0 pwl(0 0 10u 0.57)
+vcm   cm    0 0.57
 rinp  cm    inp 5k
 rinn  cm    inn 5k
 
 * ---------------------------------------------------------------- amplifier
 xbias vdd 0 en ibn1 ibn2 bias
-xamp  vdd 0 vref inp inn vout ibn1 ibn2 en t4 t3 t2 t1 t0 inamp
+xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cl    vout 0 2p
 
 * ---------------------------------------------------------------- trim code of A2

@@ -164,18 +164,27 @@ analyses in variables.
 5.3 Operating point at slow
 ---------------------------
 
-At slow, -20 C and 1.14 V, Newton iteration failed on every inamp deck and
-ngspice fell back to a 10 us transient. That left the op-amps unsettled, and
-the gain bench read an error of -10.5 % where a 600 us transient gave 31.93.
-A 2 ms fallback helped until the order of the gain resistors in the netlist
-changed, after which the fallback itself failed with a time step too small.
-With ideal bias currents Newton converged, so the reference is the cause. The
-gain and headroom benches now ramp the supplies from zero, which makes the
-operating point trivial and starts the reference as at power-up, and read the
-settled values 790 us later. The gain bench then read -0.20 % at slow. The loop
-and noise benches and the trim decks need an operating point and keep the 2 ms
-fallback. The loop bench also resets the circuit before each AC analysis,
-because from the previous solution the fallback failed with a singular matrix.
+At slow, -20 C and 1.14 V, Newton iteration failed on every inamp deck with
+the macro enabled, and ngspice fell back to a 10 us transient. That left the
+op-amps unsettled, and the gain bench read an error of -10.5 % where a 600 us
+transient gave 31.93. With ideal bias currents Newton converged, so the
+reference is the cause. A longer fallback, a supply ramp from zero and a
+single enable edge each stopped on a vanishing time step at one corner or
+another once the netlist changed a little. Changing reltol, abstol, gmin,
+rshunt, itl4 or the integration method did not move the failing time point.
+Without the clamp's PMOS, or with ideal gain resistors, the same deck ran.
+
+The gain and headroom benches and the trim decks now start powered down,
+where the operating point converges, enable the reference at 1 us and the
+amplifier at 40 us in the sequencer's order, and read the settled values at
+790 us. The gain bench then read -0.20 % at slow. In the trim search 2 of 20
+mismatch samples still stopped on an enable edge. A shorter maximum step
+moved the time points and both ran, with the same offsets at 0.5 us and 1 us
+steps where both finished, so a trim deck that stops on a time step is run
+again at 0.5 us and then 0.25 us, and fails the bench if every run stops.
+The loop and noise benches need an operating point and keep a 2 ms fallback.
+The loop bench also resets the circuit before each AC analysis, because from
+the previous solution the fallback failed with a singular matrix.
 
 5.4 Time step on a CLK edge
 ---------------------------

@@ -20,6 +20,7 @@ CODES = 1 << BITS
 CENTRE = CODES // 2
 GAIN = 32.0
 DRIFT_TEMPS = (-20.0, 85.0)
+STEPS = ("1u", "0.5u", "0.25u")
 
 
 class TrimError(Exception):
@@ -80,21 +81,25 @@ trim search, code {code}
 .include {netlist}
 .include {root}/spice/inamp.spice
 
-* Every source ramps from zero, so the operating point at t = 0 is trivial and
-* the reference starts as at power-up. Newton finds no operating point with
-* the supplies up at -20 C.
-vdd  vdd 0 pwl(0 0 10u {vdd})
-vrs  vrs 0 pwl(0 0 10u {vref})
+* The macro starts powered down, where the operating point converges. The
+* reference is enabled at 1 us and the amplifier at 40 us, in the sequencer's
+* order. Newton finds no operating point with both enabled at -20 C, and with
+* one enable for both the transient stopped on a time step in some samples.
+vdd  vdd 0 {vdd}
+vrs  vrs 0 {vref}
 rref vrs vref 1k
 
 * bridge at balance: both arms through the bridge's 5 kohm output resistance
-vcm  cm 0 pwl(0 0 10u {{0.4875*{vdd}}})
+vcm  cm 0 {{0.4875*{vdd}}}
 rinp cm inp 5k
 rinn cm inn 5k
 
 * bias and amplifier, enabled
-ren  vdd amp_en 1k
-xbias vdd 0 amp_en ibn1 ibn2 bias
+ven  ens 0 pwl(0 0 1u 0 1.01u {vdd})
+ren  ens bias_en 1k
+vamp ams 0 pwl(0 0 40u 0 40.01u {vdd})
+ramp ams amp_en 1k
+xbias vdd 0 bias_en ibn1 ibn2 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cload vout 0 2p
 
@@ -114,13 +119,17 @@ def code_sources(code, vdd):
     lines = []
     for index, bit in enumerate(bits_of(code)):
         pin = BITS - 1 - index
-        lines.append(f"vt{pin} ts{pin} 0 pwl(0 0 10u {vdd if bit else 0})")
+        lines.append(f"vt{pin} ts{pin} 0 {vdd if bit else 0}")
         lines.append(f"rt{pin} ts{pin} t{pin} 1k")
     return "\n".join(lines)
 
 
-def analyses(temps):
-    """Settle after the supply ramp at each temperature and print the offset.
+def stopped_on_step(text):
+    return re.search(r"(?i)timestep too small", text) is not None
+
+
+def analyses(temps, step=STEPS[0]):
+    """Settle after the enable edge at each temperature and print the offset.
 
     A failed meas keeps its old value, so each starts from a marker that an
     unmeasured output leaves in place.
@@ -129,7 +138,7 @@ def analyses(temps):
     for index, temp in enumerate(temps):
         if temp is not None:
             lines.append(f"option temp={temp:g}")
-        lines += ["tran 1u 800u",
+        lines += [f"tran {step} 800u",
                   "let output = v(vout) - v(vref)",
                   "let settled = -999",
                   "meas tran settled find output at = 790u >> meas.log",
@@ -184,20 +193,36 @@ class Bench:
         (self.folder / ".spiceinit").write_text(spiceinit_text(self.pdk_root))
 
     def run(self, code, temps=(None,)):
+        """Offsets at a code, one per temperature.
+
+        ngspice can stop on a vanishing time step at an enable edge. The deck
+        is then run again with a shorter maximum step, which moves the time
+        points, and a deck that stops at every step fails the bench.
+        """
         self._spiceinit()
-        deck = DECK.format(code=code, header=self.header, netlist=self.netlist, root=self.root,
-                           vdd=self.vdd, vref=self.vref,
-                           code_sources=code_sources(code, "{vdd}"), analyses=analyses(temps))
-        name = f"trim_{code:02d}_{self.runs}"
-        self.runs += 1
-        (self.folder / f"{name}.sp").write_text(deck)
+        for step in STEPS:
+            deck = DECK.format(code=code, header=self.header, netlist=self.netlist,
+                               root=self.root, vdd=self.vdd, vref=self.vref,
+                               code_sources=code_sources(code, "{vdd}"),
+                               analyses=analyses(temps, step))
+            name = f"trim_{code:02d}_{self.runs}"
+            self.runs += 1
+            (self.folder / f"{name}.sp").write_text(deck)
+            text = self.simulate(name)
+            if not stopped_on_step(text):
+                return parse_offsets(text, len(temps))
+            print(f"trim: {name}.sp stopped on a time step with a {step} step",
+                  file=sys.stderr)
+        raise TrimError(f"code {code} stopped on a time step at every step size")
+
+    def simulate(self, name):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                 capture_output=True, text=True, timeout=600)
         text = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(text)
         if result.returncode != 0:
             raise TrimError(f"ngspice exited {result.returncode} on {name}.sp")
-        return parse_offsets(text, len(temps))
+        return text
 
     def offset(self, code):
         return self.run(code)[0]

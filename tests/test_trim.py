@@ -63,9 +63,9 @@ def test_bits_msb_first():
 
 def test_code_sources_drive_pins():
     text = trim.code_sources(16, "1.2")
-    assert "vt4 ts4 0 pwl(0 0 10u 1.2)" in text
-    assert "vt0 ts0 0 pwl(0 0 10u 0)" in text
-    assert "vt3 ts3 0 pwl(0 0 10u 0)" in text
+    assert "vt4 ts4 0 1.2" in text
+    assert "vt0 ts0 0 0" in text
+    assert "vt3 ts3 0 0" in text
 
 
 # ---------------------------------------------------------------- refusals
@@ -126,3 +126,47 @@ def test_figures_span_step_drift():
     assert result["offset_untrimmed_mv"] == pytest.approx(2.0)
     assert result["drift_uv_per_c"] == pytest.approx(2.0)
     assert abs(result["offset_trimmed_mv"]) <= STEP_MV / 2
+
+
+# ---------------------------------------------------------------- step retries
+
+class ScriptedBench(trim.Bench):
+    """A Bench whose ngspice runs return the given texts in turn."""
+
+    def __init__(self, folder, texts):
+        super().__init__({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                          "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2",
+                          "PDK_ROOT": "/nonexistent"})
+        self.texts = list(texts)
+        self.decks = []
+
+    def _spiceinit(self):
+        pass
+
+    def simulate(self, name):
+        self.decks.append((self.folder / f"{name}.sp").read_text())
+        return self.texts.pop(0)
+
+
+STOPPED = 'doAnalyses: TRAN:  Timestep too small; trouble with node "vref"\n'
+
+
+def test_stopped_deck_is_run_again_with_a_shorter_step(tmp_path):
+    bench = ScriptedBench(tmp_path, [STOPPED, "offset_0_mv = 0.25\n"])
+    assert bench.run(16) == [0.25]
+    assert "tran 1u 800u" in bench.decks[0]
+    assert "tran 0.5u 800u" in bench.decks[1]
+
+
+def test_deck_stopping_at_every_step_fails(tmp_path):
+    bench = ScriptedBench(tmp_path, [STOPPED] * len(trim.STEPS))
+    with pytest.raises(trim.TrimError, match="every step"):
+        bench.run(16)
+    assert len(bench.decks) == len(trim.STEPS)
+
+
+def test_other_errors_are_not_retried(tmp_path):
+    bench = ScriptedBench(tmp_path, ["Error: singular matrix\n", "offset_0_mv = 0.25\n"])
+    with pytest.raises(trim.TrimError, match="reported an error"):
+        bench.run(16)
+    assert len(bench.decks) == 1

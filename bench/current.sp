@@ -12,9 +12,8 @@ milbridge supply current down and ready, sequencer as kit cells
 .include $ROOT/build/sequencer.spice
 
 * A dfrbpq master latch can flip in one time step on a CLK edge at the
-* default trtol, which sends READY early. With gear the step collapsed on a
-* CLK edge at tt and slow, so this bench integrates with trap.
-.option trtol=1 method=trap
+* default trtol, which sends READY early.
+.option trtol=1
 
 * ---------------------------------------------------------------- timing
 * Four periods down, then the wake-up, then ready. Every average spans
@@ -67,6 +66,7 @@ rol     opo vref 1meg
 * ---------------------------------------------------------------- run
 .control
 save all vseq#branch vbias#branch vexc#branch vamp#branch vopamp#branch
+* A 20 ns step limit let the step collapse on a CLK edge at slow.
 tran 20n 370u 0 10n
 
 let vth = 0.6

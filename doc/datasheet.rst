@@ -137,28 +137,28 @@ track VOUT for at least the acquisition time below.
      - fast
      - Limit
    * - Wake-up, PD falling to VOUT within 0.5 % (us)
-     - @WAKE_TT@
-     - @WAKE_SLOW@
-     - @WAKE_FAST@
+     - 83.1
+     - 88.9
+     - 77.6
      - 300
    * - READY after PD falling (us)
-     - @READY_TT@
-     - @READY_SLOW@
-     - @READY_FAST@
+     - 152.5
+     - 152.5
+     - 152.5
      -
    * - READY less VOUT settled (us)
-     - @MARGIN_TT@
-     - @MARGIN_SLOW@
-     - @MARGIN_FAST@
+     - 69.3
+     - 63.6
+     - 74.9
      - 0 or more
    * - Settling to 0.5 % after a discharged 2 pF sampler joins (us)
-     - @ACQ_TT@
-     - @ACQ_SLOW@
-     - @ACQ_FAST@
+     - 12.2
+     - 16.2
+     - 8.8
      -
 
 The minimum acquisition time is 20 us. It covers the slowest corner with a
-margin of about @ACQ_MARGIN@ us, so a sampler that tracks for half a CLK
+margin of about 4 us, so a sampler that tracks for half a CLK
 period (15.3 us) is too short.
 
 6 Offset trim
@@ -178,22 +178,22 @@ output at zero input (milbridge/trim.py), in seven DC solutions.
      - Value
      - Limit
    * - Span, code 0 less code 31, no mismatch (mV)
-     - @SPAN@
+     - 20.26
      -
    * - Step, no mismatch (mV)
-     - @STEP@
+     - 0.653
      -
    * - Untrimmed offset sigma at code 16, 20 samples (mV)
-     - @SIGMA@
+     - 0.82
      -
    * - Offset after trim, 20 samples (mV)
-     - @TRIM_RANGE@
+     - -0.27 to +0.34
      - within 0.5
    * - Codes chosen, 20 samples
-     - @CODES@
+     - 13 to 18
      -
    * - Trimmed drift from -20 C to 85 C, 20 samples (uV/C)
-     - @DRIFT@
+     - -8.2 to +6.8
      -
 
 7 Characteristics
@@ -213,67 +213,67 @@ The figures below are from the schematic at the three corners: tt (1.2 V,
      - fast
      - Limit
    * - Gain error from -10 mV to +10 mV (%)
-     - @GAIN_TT@
-     - @GAIN_SLOW@
-     - @GAIN_FAST@
+     - -0.24
+     - -0.20
+     - -0.40
      - within 2
    * - VOUT error at +full scale, whole macro (%)
-     - @FUNC_TT@
-     - @FUNC_SLOW@
-     - @FUNC_FAST@
+     - -0.26
+     - -0.26
+     - -0.36
      - within 2
    * - Excitation switch drop into 10 kohm (%)
-     - @EXC_TT@
-     - @EXC_SLOW@
-     - @EXC_FAST@
+     - 2.93
+     - 2.95
+     - 2.83
      - 5 or less
    * - Active current, READY high, bridge excluded (uA)
-     - @IACT_TT@
+     - 7.12
      - @IACT_SLOW@
-     - @IACT_FAST@
+     - 10.27
      - 12 or less at tt
    * - Power-down current (nA)
-     - @IPD_TT@
+     - 2.8
      - @IPD_SLOW@
-     - @IPD_FAST@
+     - 136.6
      - 200 or less at fast
    * - Power-down current of the sequencer (nA)
-     - @IPDSEQ_TT@
+     - 1.9
      - @IPDSEQ_SLOW@
-     - @IPDSEQ_FAST@
+     - 96.0
      -
    * - Phase margin, A1 loop (deg)
-     - @PM1_TT@
-     - @PM1_SLOW@
-     - @PM1_FAST@
+     - 107.9
+     - 114.9
+     - 99.5
      - 55 or more
    * - Phase margin, A2 loop with 2 pF (deg)
-     - @PM2_TT@
-     - @PM2_SLOW@
-     - @PM2_FAST@
+     - 86.1
+     - 87.0
+     - 84.9
      - 55 or more
    * - A1 DC gain in place (dB)
-     - @A1_TT@
-     - @A1_SLOW@
-     - @A1_FAST@
+     - 51.4
+     - 52.8
+     - 47.3
      -
    * - Reference start-up (us)
-     - @START_TT@
-     - @START_SLOW@
-     - @START_FAST@
+     - 6.5
+     - 9.8
+     - 7.5
      - 30 or less
    * - Tail VSD, inputs at 0.57 V (mV)
      -
-     - @TAIL_SLOW@
+     - 178.3
      -
      - 100 or more
    * - Input-pair VSD less 4kT/q, inputs at 0.57 V (mV)
      -
-     - @PAIR_SLOW@
+     - 420.9
      -
      - 0 or more
    * - Input noise, 1 Hz to 1 kHz (uVrms)
-     - @NOISE@
+     - 17.9
      -
      -
      - 15 or less (stretch)

@@ -190,9 +190,14 @@ the previous solution the fallback failed with a singular matrix.
 ---------------------------
 
 The current bench stopped with a time step of 1e-20 s on a CLK edge after the
-wake-up, at slow with a 20 ns step limit and at tt with a 10 ns limit, both
-with gear and trtol at 1. The trap method with a 10 ns limit ran through at
-all three corners, and at tt it gave the same currents within 0.1 %.
+wake-up, at slow with gear and a 20 ns step limit. With a 10 ns limit it ran,
+until a later change of the op-amp netlist made it stop at tt. Trap with a
+10 ns limit then ran at all three corners, until the next change made it stop
+at slow, while gear with a 10 ns limit ran again at every corner. Both
+methods gave the same currents within 0.1 % where both ran. The bench now uses
+gear and a 10 ns limit, and a run that stops still fails it, because signoff
+takes no value from a deck whose transient stopped. The cause of these
+stops, like those of section 5.3, is not found.
 
 5.5 Meas print-outs
 -------------------

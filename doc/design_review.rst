@@ -36,8 +36,8 @@ The first review found five faults.
        (546 ohm for n = 1.18 at L = 2 um). The trim law is
        n I_D r (32 - 2k).
      - trim bench at tt without mismatch: span_mv 20.26, step_mv 0.653.
-       Over 20 mismatch samples offset_trimmed_mv lies within -0.35 to
-       +0.30 mV (signoff sim trim --corner tt).
+       Over 20 mismatch samples offset_trimmed_mv lies within -0.27 to
+       +0.34 mV (signoff run, trim bench at tt).
    * - DR2
      - Long NMOS leak in power-down. At fast, 85 C, 1.26 V the op-amp pulls
        its bias diode to VDD, which is the drain of a reference output whose
@@ -47,8 +47,8 @@ The first review found five faults.
        minimum-length series switch opened by EN (the output cascodes of
        the bias cell serve as these switches).
      - current bench at fast prints each block apart: i_pd_bias_na 3.7,
-       i_pd_amp_na 25.2 (both op-amps and the clamp), i_pd_opamp_na 11.7
-       for one op-amp alone, i_pd_na 134 in all.
+       i_pd_amp_na 27.9 (both op-amps and the clamp), i_pd_opamp_na 13.1
+       for one op-amp alone, i_pd_na 137 in all.
    * - DR3
      - Decap and flow cells in the sequencer. Decap fill and a 100 um core
        would leak over 500 nA at fast, 85 C.
@@ -66,9 +66,9 @@ The first review found five faults.
      - R_C = 100 kohm for Rc and Rd, R_A = 40 kohm for Ra and Rb, and the
        function rows carry the common-mode term.
      - system bench at slow: vout_error_pct -0.26. The loop bench prints
-       A1's in-place DC gain (a1_gain_db), 51.4 dB at tt, which is short of
-       the plan's 62 dB target although every function row is met. The
-       target stays open in signoff/pending.
+       A1's in-place DC gain (a1_gain_db), 51.4 dB at tt and 47.3 dB at
+       fast, short of the 62 dB target although every function row is
+       met. The target stays open in signoff/pending.
    * - DR5
      - Supply ramp with PD low. PD is the sequencer's only reset, so READY
        can rise before VOUT has settled.

@@ -41,25 +41,25 @@ yet), the trim figures over 20 fixed-seed mismatch samples. Corners are tt
 
 | Figure | Specification | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error, -10 mV to +10 mV | within 2 % | @GAIN_TT@ % | @GAIN_SLOW@ % | @GAIN_FAST@ % | schematic |
-| Wake-up, PD to VOUT within 0.5 % | 300 us or less | @WAKE_TT@ us | @WAKE_SLOW@ us | @WAKE_FAST@ us | schematic |
-| READY after VOUT settled | 0 us or more | @MARGIN_TT@ us | @MARGIN_SLOW@ us | @MARGIN_FAST@ us | schematic |
-| VOUT error at +full scale, whole macro | within 2 % | @FUNC_TT@ % | @FUNC_SLOW@ % | @FUNC_FAST@ % | schematic |
-| Acquisition of a discharged 2 pF sampler | 20 us or less | @ACQ_TT@ us | @ACQ_SLOW@ us | @ACQ_FAST@ us | schematic |
-| Excitation switch drop | 5 % or less | @EXC_TT@ % | @EXC_SLOW@ % | @EXC_FAST@ % | schematic |
-| Active current, READY high | 12 uA or less at tt | @IACT_TT@ uA | @IACT_SLOW@ uA | @IACT_FAST@ uA | schematic |
-| Power-down current | 200 nA or less at fast | @IPD_TT@ nA | @IPD_SLOW@ nA | @IPD_FAST@ nA | schematic |
-| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | @TAIL_SLOW@ mV | | schematic |
-| Input-pair VSD less 4kT/q | 0 mV or more at slow | | @PAIR_SLOW@ mV | | schematic |
-| Phase margin, A1 loop | 55 deg or more | @PM1_TT@ deg | @PM1_SLOW@ deg | @PM1_FAST@ deg | schematic |
-| Phase margin, A2 loop | 55 deg or more | @PM2_TT@ deg | @PM2_SLOW@ deg | @PM2_FAST@ deg | schematic |
-| Reference start-up | 30 us or less | @START_TT@ us | @START_SLOW@ us | @START_FAST@ us | schematic |
-| Offset after trim, 20 samples | within 0.5 mV | @TRIM_RANGE@ mV | | | schematic |
-| Untrimmed offset sigma, 20 samples | reported | @SIGMA@ mV | | | schematic |
-| Trim span, codes 0 to 31 | reported | @SPAN@ mV | | | schematic |
-| Trimmed drift, -20 C to 85 C | reported | @DRIFT@ uV/C | | | schematic |
-| Input noise, 1 Hz to 1 kHz | 15 uVrms or less (stretch) | @NOISE@ uVrms | | | schematic |
-| Sequencer testbench failures | 0 | @LOGIC@ | | | RTL |
+| Gain error, -10 mV to +10 mV | within 2 % | -0.24 % | -0.20 % | -0.40 % | schematic |
+| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 83.1 us | 88.9 us | 77.6 us | schematic |
+| READY after VOUT settled | 0 us or more | 69.3 us | 63.6 us | 74.9 us | schematic |
+| VOUT error at +full scale, whole macro | within 2 % | -0.26 % | -0.26 % | -0.36 % | schematic |
+| Acquisition of a discharged 2 pF sampler | 20 us or less | 12.2 us | 16.2 us | 8.8 us | schematic |
+| Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | schematic |
+| Active current, READY high | 12 uA or less at tt | 7.12 uA | @IACT_SLOW@ uA | 10.27 uA | schematic |
+| Power-down current | 200 nA or less at fast | 2.8 nA | @IPD_SLOW@ nA | 136.6 nA | schematic |
+| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 178.3 mV | | schematic |
+| Input-pair VSD less 4kT/q | 0 mV or more at slow | | 420.9 mV | | schematic |
+| Phase margin, A1 loop | 55 deg or more | 107.9 deg | 114.9 deg | 99.5 deg | schematic |
+| Phase margin, A2 loop | 55 deg or more | 86.1 deg | 87.0 deg | 84.9 deg | schematic |
+| Reference start-up | 30 us or less | 6.5 us | 9.8 us | 7.5 us | schematic |
+| Offset after trim, 20 samples | within 0.5 mV | -0.27 to +0.34 mV | | | schematic |
+| Untrimmed offset sigma, 20 samples | reported | 0.82 mV | | | schematic |
+| Trim span, codes 0 to 31 | reported | 20.26 mV | | | schematic |
+| Trimmed drift, -20 C to 85 C | reported | -8.2 to +6.8 uV/C | | | schematic |
+| Input noise, 1 Hz to 1 kHz | 15 uVrms or less (stretch) | 17.9 uVrms | | | schematic |
+| Sequencer testbench failures | 0 | 0 | | | RTL |
 
 The last line of `signoff run` is SIGNOFF OPEN while any row is listed in
 signoff/pending, which names every row not met and every part not built yet

@@ -168,7 +168,7 @@ TRIM[4:0] selects the tap at which the tail current of the output op-amp
 enters the rppd string between its two sources. Each code step moves the
 input-referred offset by about 0.65 mV, and code 16 is the centre. The
 first op-amp is strapped to code 16. The code is found by bisection on the
-output at zero input (milbridge/trim.py), in seven DC solutions.
+output at zero input (milbridge/trim.py), in seven settled simulations.
 
 .. list-table::
    :header-rows: 1
@@ -229,17 +229,17 @@ The figures below are from the schematic at the three corners: tt (1.2 V,
      - 5 or less
    * - Active current, READY high, bridge excluded (uA)
      - 7.12
-     - @IACT_SLOW@
+     - 5.34
      - 10.27
      - 12 or less at tt
    * - Power-down current (nA)
      - 2.8
-     - @IPD_SLOW@
+     - 0.21
      - 136.6
      - 200 or less at fast
    * - Power-down current of the sequencer (nA)
      - 1.9
-     - @IPDSEQ_SLOW@
+     - 0.14
      - 96.0
      -
    * - Phase margin, A1 loop (deg)

@@ -5,7 +5,7 @@
 
 The offset law of the output op-amp is monotonic in the code, in either
 direction, so the search reads both ends of the range and then bisects the
-sign change: seven DC solutions for five bits.
+sign change: seven settled simulations for five bits.
 """
 
 import math

@@ -47,8 +47,8 @@ yet), the trim figures over 20 fixed-seed mismatch samples. Corners are tt
 | VOUT error at +full scale, whole macro | within 2 % | -0.26 % | -0.26 % | -0.36 % | schematic |
 | Acquisition of a discharged 2 pF sampler | 20 us or less | 12.2 us | 16.2 us | 8.8 us | schematic |
 | Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | schematic |
-| Active current, READY high | 12 uA or less at tt | 7.12 uA | @IACT_SLOW@ uA | 10.27 uA | schematic |
-| Power-down current | 200 nA or less at fast | 2.8 nA | @IPD_SLOW@ nA | 136.6 nA | schematic |
+| Active current, READY high | 12 uA or less at tt | 7.12 uA | 5.34 uA | 10.27 uA | schematic |
+| Power-down current | 200 nA or less at fast | 2.8 nA | 0.21 nA | 136.6 nA | schematic |
 | Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 178.3 mV | | schematic |
 | Input-pair VSD less 4kT/q | 0 mV or more at slow | | 420.9 mV | | schematic |
 | Phase margin, A1 loop | 55 deg or more | 107.9 deg | 114.9 deg | 99.5 deg | schematic |

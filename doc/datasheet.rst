@@ -59,7 +59,8 @@ The macro has the following ports.
      - bridge outputs, common mode from 0.475 VDD to 0.5 VDD
    * - VOUT
      - output
-     - VREF + 32 (INP - INN), for a 2 pF sampling input
+     - VREF + 32 (INP - INN), for a 2 pF sampling input that tracks for
+       20 us or more
    * - READY
      - output
      - high once VOUT has settled after PD falls

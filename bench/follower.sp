@@ -3,9 +3,10 @@ follower bench of the milbridge op-amp
 * follower.sp  op-amp loop gain, supply, headroom and trim
 * ---------------------------------------------------------------------------
 
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/opamp.spice
 
-.param vin=0.6 en=1 isink=0.25u
+.param vin=0.6 en=1
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 
 * ---------------------------------------------------------------------------
@@ -14,6 +15,7 @@ follower bench of the milbridge op-amp
 vdda    vdda   0      {vdd}
 vddb    vddb   0      {vdd}
 vddc    vddc   0      {vdd}
+vddr    vddr   0      {vdd}
 vlogic  vlogic 0      {vdd}
 vref    ref    0      {vref}
 
@@ -30,10 +32,12 @@ xrt2    t2s    t2     0      rppd w=1u l=38u
 xrt1    t1s    t1     0      rppd w=1u l=38u
 xrt0    t0s    t0     0      rppd w=1u l=38u
 
-* Ideal sinks stand in for the outputs of the bias cell.
-ibias1  ibias1 0      {isink}
-ibias2  ibias2 0      0.25u
-ibias3  ibias3 0      0.25u
+* Each op-amp takes its bias from a reference of its own kind, so it runs at
+* the current that the macro gives it at each corner. The third op-amp shares
+* a second reference with a diode that stands in for the other op-amp.
+xref1   vddr   0      en     ibias1 ibias2 bias
+xref2   vddr   0      en     ibias3 ibias4 bias
+xspare  ibias4 ibias4 vddr   vddr   sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
 * input through 10 kohm
@@ -148,9 +152,8 @@ print offset_c31_mv
 let step_mv = ($offset_c0 - offset_c31_mv)/31
 print step_mv
 
-* power-down, bias sink off
+* power-down
 alterparam en=0
-alterparam isink=0
 reset
 op
 let i_pd_na = -i(vdda)*1e9

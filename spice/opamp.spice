@@ -81,7 +81,7 @@ Xtail1      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 
 Xtail2      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xtail3      tailm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* second-stage load, 2.0 uA
+* second-stage load, 3.0 uA, so the output pole clears the follower's crossover
 Xload0      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload1      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload2      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -90,14 +90,25 @@ Xload4      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 
 Xload5      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload6      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xload7      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload8      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload9      loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload10     loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xload11     loadm    ibias    vdd      vdd      sg13_lv_pmos w=4u     l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
 * input pair
 * ---------------------------------------------------------------------------
-* 80 um2 each, 12.5 nA/um, gm/ID 29 S/A, gm/gds 1000, n 1.18 at L = 2 um
+* four units a side, 240 um2 a side, so the pair's flicker noise is a third of a
+* single 80 um2 device's; 4 nA/um, gm/ID 29 S/A, n 1.18 at L = 2 um
 * The wells sit on the tail, so the gates follow n times any source shift.
-Xinn        dinn     inn      tap0     tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-Xinp        n1       inp      tap32    tail     sg13_lv_pmos w=40u    l=2u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+Xinn0       dinn     inn      tap0     tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinn1       dinn     inn      tap0     tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinn2       dinn     inn      tap0     tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinn3       dinn     inn      tap0     tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinp0       n1       inp      tap32    tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinp1       n1       inp      tap32    tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinp2       n1       inp      tap32    tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+Xinp3       n1       inp      tap32    tail     sg13_lv_pmos w=30u    l=2u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
 
 * BEGIN written by spice/opamp_trim.py, change the script and not these lines
 
@@ -212,7 +223,10 @@ Xsw0_31     tap31    tb0      s1_15    tail     sg13_lv_pmos w=2u     l=0.13u ng
 * ---------------------------------------------------------------------------
 * Cascoded, because a lone sg13_lv NMOS gives a gm/gds of only 40 to 60 at 0.5 uA at
 * any length. The 77 kohm drop biases the cascodes, so no extra current is needed.
-Xrc         dinn     dgate    vss      rppd w=0.5u l=150u
+* Three straight segments, so that the layout needs no bent resistor.
+Xrc0        dinn     rc1      vss      rppd w=0.5u l=50u
+Xrc1        rc1      rc2      vss      rppd w=0.5u l=50u
+Xrc2        rc2      dgate    vss      rppd w=0.5u l=50u
 * cascodes in weak inversion, gm/ID 24 S/A
 Xm3c        dgate    dinn     m3       vss      sg13_lv_nmos w=8u     l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * bottom devices 500 nA/um, gm/ID 10 S/A, moderate inversion for matching
@@ -225,15 +239,20 @@ Xm4         m4       dgate    vss      vss      sg13_lv_nmos w=1u     l=10u ng=1
 * second stage
 * ---------------------------------------------------------------------------
 * 670 nA/um, gm/ID 9 S/A, so its VGS holds the mirror cascode in saturation
-Xm6         out      n1       vss      vss      sg13_lv_nmos w=3u     l=10u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Xm6         out      n1       vss      vss      sg13_lv_nmos w=4.5u   l=10u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 
 * series switch, minimum length, cuts the load path in power-down
 Xsload      out      enb      loadm    vdd      sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* nulling resistor about 148 kohm, zero near the output pole into 2 pF
-Xrz         n1       zc       vss      rppd w=0.5u l=290u
-* Cc 1.5 pF
-Xcc         zc       out      cap_cmim w=31.6u l=31.6u
+* nulling resistor about 120 kohm in five straight segments. Its zero sits
+* below the output pole into 2 pF; 10 % more Rz costs about 10 degrees at fast.
+Xrz0        n1       rz1      vss      rppd w=0.5u l=46u
+Xrz1        rz1      rz2      vss      rppd w=0.5u l=46u
+Xrz2        rz2      rz3      vss      rppd w=0.5u l=46u
+Xrz3        rz3      rz4      vss      rppd w=0.5u l=46u
+Xrz4        rz4      zc       vss      rppd w=0.5u l=46u
+* Cc 2.0 pF
+Xcc         zc       out      cap_cmim w=36.5u l=36.5u
 
 * ---------------------------------------------------------------------------
 * power-down
@@ -248,21 +267,5 @@ Xpdtap      tap16    enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng
 Xpddinn     dinn     enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xpddgate    dgate    enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xpdn1       n1       enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* ---------------------------------------------------------------------------
-* wire estimates
-* ---------------------------------------------------------------------------
-* wire estimate
-Cwtail      tail     vss 2f
-Cwtailm     tailm    vss 2f
-Cwtap0      tap0     vss 2f
-Cwtap32     tap32    vss 2f
-Cwdinn      dinn     vss 2f
-Cwdgate     dgate    vss 2f
-Cwn1        n1       vss 2f
-Cwzc        zc       vss 2f
-Cwloadm     loadm    vss 2f
-Cwibias     ibias    vss 2f
-Cwenb       enb      vss 2f
 
 .ends opamp

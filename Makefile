@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables build test signoff check wake pending clean
+.PHONY: all tables build test signoff check wake pending clean crossings mismatch
 
 all: build
 
@@ -49,6 +49,20 @@ check: test signoff pending
 # The whole macro at typical: wake-up time, READY time and VOUT error.
 wake: build
 	signoff sim signoff/milbridge.toml system --corner tt
+
+# ---------------------------------------------------------------- records outside CI
+
+# Block benches at the crossings of the supply, temperature and passive
+# ranges that the three corners leave out, each figure against its limit.
+crossings: build
+	mk/crossings.sh >build/crossings.txt 2>&1; status=$$?; \
+	    cat build/crossings.txt; exit $$status
+
+# The trim search over 100 fixed-seed mismatch samples at tt.
+mismatch: build
+	signoff sim signoff/milbridge.toml trim --corner tt --samples 100 \
+	    --out build/mismatch -j 8 >build/mismatch.txt 2>&1; status=$$?; \
+	    cat build/mismatch.txt; exit $$status
 
 clean:
 	rm -rf build

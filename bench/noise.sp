@@ -39,6 +39,8 @@ cl    vout 0 2p
 optran 1 1 1 1u 2m 0
 noise v(vout) vin dec 20 1 1k 1
 setplot noise2
+* every device's total, for the shares that milbridge.noise prints
+print all > noise_devices.txt
 let vn_uvrms = 1e6 * inoise_total
 let out_uvrms = 1e6 * onoise_total
 echo "vn_uvrms = $&vn_uvrms"

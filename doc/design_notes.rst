@@ -67,6 +67,51 @@ in each NOR gate the power-down current at fast rose from 134 nA to 152 nA, so
 the ten gates of an op-amp now share one 1 um long header, which brought it
 back to 134 nA.
 
+1.7 Noise of the first cut
+--------------------------
+
+The first cut gave 17.9 uVrms from 1 Hz to 1 kHz at tt against the 15 uVrms
+stretch row. The noise bench now lists each device's share of the output
+noise power (milbridge.noise, from ngspice's .noise totals). Almost all of the
+noise is flicker, so the pair's area was tripled first, to four 30 um by 2 um
+units a side (240 um2). The length stays at 2 um, so the slope factor and the
+trim resistor r = 645 ohm / n are unchanged. The mirror was left alone,
+because a larger mirror moves its pole down towards the follower's crossover.
+
+The table gives the split before and after, from
+`signoff sim signoff/milbridge.toml noise --corner tt` on the schematic.
+
+============================  ===========  ===========
+Item                          First cut    Resized
+============================  ===========  ===========
+input noise (uVrms)           17.9         13.6
+input pairs (% of power)      58.3         35.3
+mirror bottoms (% of power)   38.0         58.4
+resistors and bridge (%)      3.7          6.3
+============================  ===========  ===========
+
+1.8 Follower at a fixed bias
+----------------------------
+
+The follower bench sank an ideal 0.25 uA from each bias diode, while the
+reference gives about 0.19 uA at slow and 0.36 uA at fast. At fast the
+follower then drew 3.29 uA and crossed at 1.05 MHz, where the reference gives
+4.73 uA and 1.43 MHz. The bench now takes each op-amp's bias from a bias cell,
+so the op-amp is judged at the current that the macro gives it.
+
+1.9 Phase margin after the resize
+---------------------------------
+
+With the larger pair and the bias from the reference, the follower into 2 pF
+kept only 52.1 degrees at fast (Cc 1.5 pF, Rz 148 kohm, second stage 2 uA).
+The second stage was raised to 3 uA (twelve load units, Xm6 4.5 um wide at
+the same current density), Cc to 2.0 pF, and Rz lowered to about 120 kohm
+in five straight segments. The follower margin is then 76.9 degrees at tt,
+81.5 at slow and 69.8 at fast, and the active current at tt rises from
+7.12 uA to 9.16 uA. The margin is steep in Rz, since at 340 um of rppd
+(about 173 kohm) the zero falls below the crossover and fast drops to
+44.8 degrees.
+
 2 Bias reference
 ================
 

@@ -111,14 +111,14 @@ else
   * power-down states: every listed node within 50 mV of its rail
   let floating = 0
   meas tran vdd_pd find v(vdd) at = $&t_check >> meas.log
-  foreach node xdut.ibn1 xdut.ibn2 xdut.exc_onb xdut.xamp.amp_enb xdut.xbias.pgate xdut.xbias.mirror_drain xdut.xbias.enb
+  foreach node xdut.ibn1 xdut.ibn2 xdut.exc_onb xdut.xamp.amp_enb xdut.xbias.pgate xdut.xbias.mirror_drain xdut.xbias.enb xdut.xbias.startup_gate xdut.xbias.pull1 xdut.xbias.pull2 xdut.xbias.pull3 xdut.xbias.pull4 xdut.xbias.pull5 xdut.xbias.pull6 xdut.xbias.pull7
     meas tran vnode find v($node) at = $&t_check >> meas.log
     if abs(vnode - vdd_pd) > 0.05
       echo "floating: $node"
       let floating = floating + 1
     end
   end
-  foreach node xdut.amp_en xdut.bias_en xdut.xbias.cgate xdut.xbias.ngate xdut.xbias.wide_drain xdut.xbias.wide_source xdut.xbias.kick xdut.xbias.out1_drain xdut.xbias.out2_drain xdut.xbias.rs1 xdut.xbias.rs2 xdut.xbias.rs3 exc
+  foreach node xdut.amp_en xdut.bias_en xdut.xbias.cgate xdut.xbias.ngate xdut.xbias.wide_drain xdut.xbias.wide_source xdut.xbias.inject_drain xdut.xbias.out1_drain xdut.xbias.out2_drain xdut.xbias.rs1 xdut.xbias.rs2 xdut.xbias.rs3 exc
     meas tran vnode find v($node) at = $&t_check >> meas.log
     if abs(vnode) > 0.05
       echo "floating: $node"

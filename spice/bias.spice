@@ -55,14 +55,31 @@ xmo2 out2_drain ngate vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u
 xmo2_cascode ibn2 cgate out2_drain vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------ start-up
-* The rising EN edge sets kick through the capacitor and the core clears it,
-* so the branch carries only leakage once the core runs.
-* 54 fF against about 10 fF on kick
-xkick_cap en kick cap_cmim w=6u l=6u
-* sense, a 1/8 copy of xmn1 holds kick low while the core runs
-xsense kick ngate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* injector, minimum length because its drain sits at VDD in power-down
-xinject pgate kick vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* startup_gate is pulled up at all times and held low by the sense while
+* the core runs, so the injector pulls pgate down whenever the core is off.
+* on cgate, sinks 2.2 uA at ff and 85 C and 10 uA at ss and -20 C, leaks 0.5 nA off at ff and 85 C
+xsense startup_gate cgate vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* pull-up, 8 x 0.15/10 for 62 to 80 nA, over 100 times the sense's leakage
+* and under 1/25 of its current at every corner
+* Gates switched with EN kicked the inner nodes past both rails on each
+* edge, so the gates stay at VSS and the branch stays on in power-down,
+* where both its ends sit at VDD. Each device then tunnels 0.35 nA at ff
+* and 85 C.
+xpull1 pull1        vss vdd   vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull2 pull2        vss pull1 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull3 pull3        vss pull2 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull4 pull4        vss pull3 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull5 pull5        vss pull4 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull6 pull6        vss pull5 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull7 pull7        vss pull6 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpull8 startup_gate vss pull7 vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* injector below its EN switch, so inject_drain goes to VSS in power-down
+* minimum length, pgate sits at VDD in power-down
+xinject_switch pgate        en           inject_drain vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* minimum length, pulls pgate hard at VGS = VDD and leaks 0.4 nA at ff and 85 C while the core runs
+xinject        inject_drain startup_gate vss          vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------ power-down
 xpd_pgate pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -71,8 +88,6 @@ xpd_cgate cgate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.6
 xpd_ngate ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_wide wide_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_cascode cascode_drain enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* long and weak, so it cannot undo the kick before enb has fallen
-xpd_kick kick enb vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpd_out1 out1_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_out2 out2_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -94,7 +109,9 @@ cw_wide_drain wide_drain vss 2f
 * wire estimate
 cw_wide_source wide_source vss 2f
 * wire estimate
-cw_kick kick vss 1f
+cw_startup startup_gate vss 2f
+* wire estimate
+cw_inject inject_drain vss 1f
 * wire estimate
 cw_out1 out1_drain vss 1f
 * wire estimate

@@ -10,6 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # ---------------------------------------------------------------- gm/ID tables
 
@@ -32,7 +33,7 @@ test: build
 
 # Each configuration is run whole. signoff exits 0 on PASS and OPEN, 1 on
 # FAIL and 2 on ERROR.
-signoff: build
+signoff: build layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -47,7 +48,7 @@ check: test signoff pending
 # ---------------------------------------------------------------- main job
 
 # The whole macro at typical: wake-up time, READY time and VOUT error.
-wake: build
+wake: build layout
 	signoff sim signoff/milbridge.toml system --corner tt
 
 # ---------------------------------------------------------------- records outside CI

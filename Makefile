@@ -55,12 +55,12 @@ wake: build layout
 
 # Block benches at the crossings of the supply, temperature and passive
 # ranges that the three corners leave out, each figure against its limit.
-crossings: build
+crossings: build layout
 	mk/crossings.sh >build/crossings.txt 2>&1; status=$$?; \
 	    cat build/crossings.txt; exit $$status
 
 # The trim search over 100 fixed-seed mismatch samples at tt.
-mismatch: build
+mismatch: build layout
 	signoff sim signoff/milbridge.toml trim --corner tt --samples 100 \
 	    --out build/mismatch -j 8 >build/mismatch.txt 2>&1; status=$$?; \
 	    cat build/mismatch.txt; exit $$status

@@ -19,8 +19,16 @@ vddr    vddr   0      {vdd}
 vlogic  vlogic 0      {vdd}
 vref    ref    0      {vref}
 
-ven     ens    0      {en*vdd}
-xren    ens    en     0      rppd w=1u l=38u
+* Each transient starts powered down and enables the references at 1 us
+* and the op-amps at 40 us, in the sequencer's order. The DC sources in
+* series stay at 0 V until they hold both enables at VDD for the loop gain's
+* operating point.
+vbias_en_dc bias_ens bias_mid dc 0
+vbias_en bias_mid 0   dc 0 pwl(0 0 1u 0 1.01u {en*vdd})
+rbias_en bias_ens bias_en 1k
+ven_dc  ens    en_mid dc 0
+ven     en_mid 0      dc 0 pwl(0 0 40u 0 40.01u {en*vdd})
+ren     ens    en     1k
 vt4     t4s    0      {b4*vdd}
 vt3     t3s    0      {b3*vdd}
 vt2     t2s    0      {b2*vdd}
@@ -35,8 +43,8 @@ xrt0    t0s    t0     0      rppd w=1u l=38u
 * Each op-amp takes its bias from a reference of its own kind, so it runs at
 * the current that the macro gives it at each corner. The third op-amp shares
 * a second reference with a diode that stands in for the other op-amp.
-xref1   vddr   0      en     ibias1 ibias2 bias
-xref2   vddr   0      en     ibias3 ibias4 bias
+xref1   vddr   0      bias_en ibias1 ibias2 bias
+xref2   vddr   0      bias_en ibias3 ibias4 bias
 xspare  ibias4 ibias4 vddr   vddr   sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------
@@ -68,18 +76,75 @@ vinj3   inn3   out3   dc 0 ac 1
 xrl3    out3   ref    0      rppd w=0.5u l=6290u
 xcl3    out3   0      cap_cmim w=36.5u l=36.5u
 
+* At ss and -20 C Newton fails with the circuit enabled, and ngspice's
+* transient fallback from zero failed or ran for over 12 minutes with the
+* reference's standing start-up; a transient from zero with the enables
+* high stopped on a vanishing time step. So, as in the gain bench, every
+* transient starts from the powered-down operating point, which converges,
+* and DC figures are read at its end. The loop gain comes last.
 .control
 set filetype=ascii
 save v(out1) v(inn1) v(out2) v(inn2) v(out3) v(inn3) v(inp) i(vdda)
 + v(vdda) v(x1.tailm) v(x1.tail) v(x1.tap0) v(x1.tap32) v(x1.dinn) v(x1.n1)
 
-* loop gain at code 16
+* power-down, code 16
 op
-let i_supply_ua = -i(vdda)*1e6
+let vsupply = v(vdda)
+set vsup = "$&vsupply"
+let i_pd_na = -i(vdda)*1e9
+print i_pd_na
+
+* headroom at 0.57 V common mode, code 16
+alter vin dc = 0.57
+tran 100n 250u
+let last = length(time) - 1
+let tail_vsd_mv = (v(vdda)[last]-v(x1.tailm)[last])*1e3
+let vsd_inn = v(x1.tap0)[last]-v(x1.dinn)[last]
+let vsd_inp = v(x1.tap32)[last]-v(x1.n1)[last]
+let pair_vsd_min_mv = 500*(vsd_inn + vsd_inp - abs(vsd_inn - vsd_inp))
+print tail_vsd_mv pair_vsd_min_mv
+
+* trim codes 0 and 31
+alter vin dc = 0.6
+alter vt4 dc = 0
+tran 100n 250u
+let last = length(time) - 1
+let offset_c0_mv = (v(out1)[last]-v(inp)[last])*1e3
+print offset_c0_mv
+set offset_c0 = "$&offset_c0_mv"
+alter vt4 dc = $vsup
+alter vt3 dc = $vsup
+alter vt2 dc = $vsup
+alter vt1 dc = $vsup
+alter vt0 dc = $vsup
+tran 100n 250u
+let last = length(time) - 1
+let offset_c31_mv = (v(out1)[last]-v(inp)[last])*1e3
+print offset_c31_mv
+let step_mv = ($offset_c0 - offset_c31_mv)/31
+print step_mv
+
+* back to code 16
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+
+* supply current and offset at code 16
+tran 100n 250u
+let last = length(time) - 1
+let i_supply_ua = -i(vdda)[last]*1e6
 print i_supply_ua
-let offset_c16_mv = (v(out1)-v(inp))*1e3
+let offset_c16_mv = (v(out1)[last]-v(inp)[last])*1e3
 print offset_c16_mv
 
+* loop gain at code 16, both enables held at VDD. Where Newton fails, the
+* AC analysis's operating point falls back to a 200 us transient whose
+* sources ramp up over 50 us, as in a supply ramp. An operating point run
+* before it in the same way made the AC analysis start from a wrong one.
+alter vbias_en_dc dc = $vsup
+alter ven_dc dc = $vsup
+optran 1 1 1 100n 200u 50u
 ac dec 40 0.1 1g
 let t1 = -v(out1)/v(inn1)
 let t2 = -v(out2)/v(inn2)
@@ -122,41 +187,5 @@ else
   echo "A2 load loop: no unity-gain crossing"
 end
 
-* headroom at 0.57 V common mode
-alterparam vin=0.57
-reset
-op
-let tail_vsd_mv = (v(vdda)-v(x1.tailm))*1e3
-let vsd_inn = v(x1.tap0)-v(x1.dinn)
-let vsd_inp = v(x1.tap32)-v(x1.n1)
-let pair_vsd_min_mv = 500*(vsd_inn + vsd_inp - abs(vsd_inn - vsd_inp))
-print tail_vsd_mv pair_vsd_min_mv
-
-* trim codes 0 and 31
-alterparam vin=0.6
-alterparam b4=0
-reset
-op
-let offset_c0_mv = (v(out1)-v(inp))*1e3
-print offset_c0_mv
-set offset_c0 = "$&offset_c0_mv"
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
-op
-let offset_c31_mv = (v(out1)-v(inp))*1e3
-print offset_c31_mv
-let step_mv = ($offset_c0 - offset_c31_mv)/31
-print step_mv
-
-* power-down
-alterparam en=0
-reset
-op
-let i_pd_na = -i(vdda)*1e9
-print i_pd_na
 .endc
 .end

@@ -19,6 +19,10 @@ vpd     pd_source  0 pwl(0 {vdd} {tpd_fall} {vdd} {tpd_fall + 10n} 0)
 rpd     pd_source  pd  1k
 vclk    clk_source 0 pulse(0 {vdd} {tclk0} 10n 10n {tclk/2 - 10n} {tclk})
 rclk    clk_source clk 1k
+* input wire loads; with the gates alone on PD the transient stopped on a
+* vanishing time step at a CLK edge at ss and 1.26 V
+cpd     pd  0 10f
+cclk    clk 0 10f
 
 * ---------------------------------------------------------------- sequencer
 

@@ -96,6 +96,7 @@ let final_knock   = -1
 let knocked       = 10
 let before_brown  = -1
 let final_brown   = -1
+let low_brown     = -1
 let core          = -1
 let branch        = -1
 let inject        = -1
@@ -112,6 +113,7 @@ meas tran knocked       max v(xbias_knock.ngate) from=60.5u to=61u
 meas tran final_knock   avg i_knock   from=280u to=300u
 meas tran before_brown  avg i_brown   from=40u  to=59u
 meas tran final_brown   avg i_brown   from=280u to=300u
+meas tran low_brown     min i_brown   from=110u to=160u
 meas tran core          avg i_cell    from=120u to=140u
 meas tran branch        avg i_branch  from=120u to=140u
 meas tran inject        avg i_inject  from=120u to=140u
@@ -238,6 +240,10 @@ end
 if t_brown > -1
   let value = t_brown * 1e6
   echo "t_restart_brown_us = $&value"
+end
+if low_brown > -1
+  let value = low_brown * 1e9
+  echo "i_brown_low_na = $&value"
 end
 if t_knock > -1
   if t_brown > -1

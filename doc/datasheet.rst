@@ -117,8 +117,12 @@ fifth. The table lists each state.
 
 PD must be high while VDD ramps. PD is the sequencer's only reset, so a ramp
 with PD low can leave the sequencer in any state and raise READY before VOUT
-has settled. The reference starts from a VDD ramp or from PD falling, and
-its start-up is not set again while PD stays low.
+has settled. The reference starts from a VDD ramp or from PD falling. A
+standing start-up senses its core all the time PD is low, so the reference
+also comes back by itself after its core is stopped or the supply browns out:
+within 2.3 us after its core is held at zero for 1 us, and by the end of a
+50 us ramp back from 0.5 V (startup bench on the schematic, at tt, slow and
+fast).
 
 5 Timing
 ========
@@ -283,7 +287,34 @@ The noise is from .noise on the schematic at tt. With PD high EXC stays below
 0.1 mV, VOUT within 0.01 mV of VREF and no listed internal node more than
 50 mV from its power-down rail at every corner.
 
-8 Area
-======
+8 Drawn core and area
+=====================
 
-The area is not given yet, because no block is drawn.
+The op-amp core is drawn: the output op-amp with its 32-segment trim string
+and 5-level tap tree, a common-centroid input pair (four units a side in two
+rows, ABBA over BAAB, dummies at both ends, one n-well tied to the tail), the
+cascoded mirror, the second stage, Cc and Rz, the power-down switches and the
+trim gates. The script layout/opamp.py places the kit's SG13_dev PCells and
+draws its own wires; ``make layout`` writes the GDS and the picture below.
+signoff's DRC (the kit's KLayout deck) finds no error and its LVS matches the
+schematic (``signoff run signoff/opamp.toml``).
+
+.. figure:: figures/opamp_layout.png
+   :width: 100%
+
+   The drawn op-amp core, from layout/opamp.py. Trim string and tap tree at
+   the bottom left, input pair above them, Cc at the right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Block
+     - Area (um2)
+   * - Op-amp core, drawn (opamp.area_um2, signoff run signoff/opamp.toml)
+     - 10474
+   * - Sequencer
+     - not given yet: it waits for the OpenROAD flow
+
+Both op-amps of the macro are copies of this core. The macro's area is not
+given until the sequencer is routed.

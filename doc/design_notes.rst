@@ -90,6 +90,12 @@ mirror bottoms (% of power)   38.0         58.4
 resistors and bridge (%)      3.7          6.3
 ============================  ===========  ===========
 
+Once the op-amp is drawn, the noise bench simulates its extracted netlist.
+At tt it gives 13.648 uVrms from the extracted op-amp
+(`signoff sim signoff/milbridge.toml noise --corner tt`) and 13.649 uVrms
+from the schematic (the same with `--schematic`). The device shares are
+printed only on the schematic, since extraction renames the devices.
+
 1.8 Follower at a fixed bias
 ----------------------------
 
@@ -130,7 +136,8 @@ is cascoded too. The output moves 1.0 % to 1.8 % over the supply range.
 The first power-down cuts were 1 um and 8 um wide and the cell drew 37 nA at
 ff, 85 C, 1.26 V, because a minimum-length NMOS leaks 5.9 nA/um there. Every
 cut was narrowed to 0.15 um or 0.3 um and the wide cascode got its own 0.15 um
-switch. The cell now draws under 5 nA.
+switch. The cell then drew under 5 nA; with the standing start-up of section
+2.4 it draws 7.0 nA.
 
 2.3 Slow release from power-down
 --------------------------------
@@ -138,16 +145,57 @@ switch. The cell now draws under 5 nA.
 At slow the reference took 16.8 us to start after EN rose. The kick node
 reached only 0.4 V, because its power-down pull-down was still on while EN
 rose and the kick capacitor was 24 fF. A weak 0.15 um by 1 um pull-down and a
-54 fF capacitor bring it to 1.2 us.
+54 fF capacitor bring it to 1.2 us. Both were later replaced by the standing
+start-up of section 2.4.
 
-2.4 Standing start-up branch
-----------------------------
+2.4 Restart with EN high
+------------------------
 
-A start-up branch with a permanent pull-up was dropped before it was built.
-The weakest sg13_lv PMOS (0.15 um by 10 um) carries 0.58 uA at a VSG of 1.2 V,
-about 60 times the 10 nA allowed once the core runs. The start-up is set by the
-EN edge or the supply ramp through a capacitor and cleared by the running core.
-Note that it is not set again while EN stays high.
+The first cut set its start-up only on a rising EN or supply edge, through a
+54 fF kick capacitor that the running core cleared. A core that stopped while
+EN stayed high was not started again, and at slow the kick node swung to
+-0.83 V on every falling EN edge, which forward-biased three junctions into
+the substrate. A standing pull-up had been dropped earlier because the
+weakest single sg13_lv PMOS (0.15 um by 10 um) carries 0.58 uA.
+
+The start-up is now a standing branch. Eight 0.15 um by 10 um PMOS in series
+carry 62 to 80 nA into startup_gate. The sense, a minimum-length NMOS on
+cgate, holds that node low while the core runs; cgate sits two gate drops
+above VSS then and at VSS when the core is off. The injector, below an EN
+switch, pulls pgate down whenever startup_gate is high. The pull-up's window:
+it is over 100 times the sense's 0.5 nA off-leakage at ff and 85 C, and under
+1/25 of the 2.2 uA that the sense sinks at ff and 85 C, its weakest corner,
+so the injector is off while the core runs and does not set the core's
+current. The kick capacitor and its pull-down were removed.
+
+The pull-up's gates were first switched with EN. Each EN edge then coupled
+the inner nodes of the chain past both rails. The gates now stay at VSS. In
+power-down cgate is held at VSS, so the sense is off and both ends of the
+chain sit at VDD; the chain then carries only gate tunnelling, about 0.35 nA
+a device at ff and 85 C.
+
+The startup bench knocks the core to zero with EN high (ngate held at VSS for
+1 us) and browns the supply out to 0.5 V with EN following it (50 us down,
+50 us held, 50 us up). The brown-out takes the output from 190 nA to 1.7 nA
+at slow. From `signoff sim signoff/milbridge.toml startup --corner C`, on the
+schematic:
+
+==============================  ======  ======  ======  =========
+Figure                          tt      slow    fast    Limit
+==============================  ======  ======  ======  =========
+start-up from EN or ramp (us)   7.44    12.81   7.46    30
+restart after the knock (us)    2.28    1.90    0.88    30
+restart after the brown-out     0       0       0       30
+(us, after the supply is back)
+injector running (% of output)  0.001   0.000   0.120   1
+standing branch (nA)            72.1    61.9    80.2
+lowest start-up node (V)        -0.039  -0.043  -0.033  -0.3
+highest above VDD (V)           0.036   0.030   0.064   0.3
+cell in power-down (nA)         0.93    0.22    7.01
+==============================  ======  ======  ======  =========
+
+The brown-out's restart reads 0 because the core is back within 5 % of its
+current by the time the supply ramp ends.
 
 3 Excitation switch
 ===================
@@ -250,3 +298,64 @@ stops, like those of section 5.3, is not found.
 signoff reads every name = number line of a run, and meas prints its own
 result in seconds or hertz. Meas results that are not figures are written to
 meas.log.
+
+5.6 Follower operating point at the crossings
+---------------------------------------------
+
+With the extracted op-amp and the reference's standing start-up, Newton,
+gmin and source stepping all failed on the follower bench at ss and -20 C,
+and ngspice's transient fallback from zero then ran for over 12 minutes or
+ended with every node at nan (make crossings, follower at slow_hv and
+slow_bcs). A 2 ms fallback with a 1 us step failed the same way, and so did
+nodesets on the reference's nodes. The same deck with the old kick-capacitor
+reference converged through the fallback in 1.5 minutes. Transients from
+zero with the enables already high stopped on a vanishing time step on node
+en, within 0.3 us of the start or of an enable edge.
+
+The bench now works as the gain bench does. Every state starts from the
+powered-down operating point, which converges, enables the references at
+1 us and the op-amps at 40 us, and is read at the end of a 250 us
+transient: the headroom, the code 0 and code 31 offsets, the supply current
+and the code 16 offset. The power-down current is that operating point. For
+the loop gain both enables are then held at VDD by DC sources, and the AC
+analysis's operating point falls back to a 200 us transient whose sources
+ramp up over 50 us, which converges at slow. An operating point run just
+before the AC analysis in the same way made the AC analysis start from a
+wrong one (a DC loop gain of -37 dB), so there is none. At tt and fast the
+bench gives the same figures as before to four digits. The cause of the
+failures, like those of sections 5.3 and 5.4, is not found.
+
+5.7 Time step on PD in the sequencer bench
+------------------------------------------
+
+At ss, -20 C and 1.26 V the sequencer bench on kit cells stopped with a time
+step of 1.25e-20 s on node pd at a falling CLK edge 200 us into the run
+(make crossings, sequencer_cells at slow_hv). PD and CLK were driven through
+1 kohm into gate capacitance alone. With 10 fF of input wire load on each,
+the bench runs at that crossing and at tt, slow and fast, with the same
+times (AMP_EN 60.94 us, READY 152.49 us after PD falls).
+
+6 Records outside CI
+====================
+
+6.1 Mismatch, 100 samples
+-------------------------
+
+`make mismatch` runs the trim bench over 100 fixed-seed mismatch samples at
+tt (`signoff sim signoff/milbridge.toml trim --corner tt --samples 100`),
+with the extracted op-amp and the other blocks on the schematic. It printed:
+
+=====================================  ======================  =====
+Figure, 100 samples                    Range                   Sigma
+=====================================  ======================  =====
+untrimmed offset at code 16 (mV)       -3.007 to +2.961        1.08
+trimmed offset (mV)                    -0.345 to +0.350        0.192
+trim code chosen                       11 to 20                1.69
+span, code 0 less code 31 (mV)         18.33 to 23.11          1.01
+step (mV)                              0.591 to 0.746          0.033
+trimmed drift, -20 C to 85 C (uV/C)    -12.1 to +11.1          4.55
+=====================================  ======================  =====
+
+No sample misses the 0.5 mV limit of the trimmed offset; the worst is
+sample 27 at +0.350 mV. Without mismatch the step is 0.657 mV and the span
+20.36 mV. The 0.82 mV sigma of the first cut came from 20 samples.

@@ -109,3 +109,112 @@ one case held when simulated.
        acquisition time of 20 us.
      - system bench, row sample_acquire of the project's configuration
        (signoff sim system --corner slow).
+
+3 Review of the first landing
+=============================
+
+The whole macro at typical, tt, slow and fast on the schematic, was reviewed
+by reading every subcircuit and bench and by three short simulations. It
+found three moderate cases, repaired before the op-amp core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL1
+     - Start-up of the reference. The start-up was set only by a rising EN
+       or supply edge through a kick capacitor, so a core stopped while EN
+       stayed high was not started again. At slow the kick node swung to
+       -0.83 V on every falling EN edge, forward-biasing three junctions
+       into the substrate.
+     - moderate
+     - A standing start-up: eight 0.15 um by 10 um PMOS in series (62 to
+       80 nA) pull startup_gate up, a sense on cgate holds it low while the
+       core runs, and an injector below an EN switch pulls pgate down
+       whenever the core is off. The kick capacitor is gone (design notes,
+       section 2.4).
+     - startup bench at every corner: the core knocked to zero for 1 us
+       with EN high, and a brown-out to 0.5 V with EN following the supply.
+       Restart 2.28, 1.90 and 0.88 us after the knock (tt, slow, fast), 0 us
+       after the brown-out; injector while running at most 0.12 % of the
+       output; start-up nodes within -0.043 V and VDD + 0.064 V. Rows
+       startup_restart, startup_injector, startup_node_low and
+       startup_node_high of the project's configuration.
+   * - FL2
+     - Noise before the core was frozen. A .noise run at tt gave
+       17.9 uVrms, against the 15 uVrms stretch row: input pairs 58 % of the
+       noise power, mirror bottoms 38 %, resistors and bridge 4 %, almost
+       all flicker.
+     - moderate (stretch row)
+     - The pair's area tripled (four 30 um by 2 um units a side), with the
+       length and so r = 645 ohm / n unchanged; the mirror left alone to keep
+       its pole. The follower's margin was bought back with a 3 uA second
+       stage, Cc of 2.0 pF and Rz of about 120 kohm (design notes, sections
+       1.7 and 1.9).
+     - noise bench at tt with the pair's and the mirror's shares: 13.65
+       uVrms on the schematic (--schematic) and 13.65 uVrms with the
+       extracted op-amp; pair 35.3 %, mirror 58.4 %. The follower,
+       active-current and headroom rows still hold.
+   * - FL3
+     - The op-amp's block bench sank an ideal 0.25 uA from each bias
+       diode, while the reference gives 0.19 uA at slow and 0.36 uA at
+       fast. At fast the follower drew 3.29 uA and crossed at 1.05 MHz with
+       the ideal sink, against 4.73 uA and 1.43 MHz from the bias cell.
+     - moderate
+     - The follower bench takes each op-amp's bias from bias cells, one
+       op-amp on each of its own supplies (design notes, section 1.8).
+     - row pm_follower of the op-amp's own configuration, on the extracted
+       op-amp at every corner: FOLLOWER_FIGURES.
+
+4 Review of the changed plan
+============================
+
+The repairs above were reviewed once more by reading and hand calculation
+before they were made. The three cases shown then were taken into the
+repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CP1
+     - A standing pull-up on the old kick node against a sense that sinks
+       at most I_core/8 would keep the injector on and set the core at
+       eight times the pull-up: every current 60 % high, the trim step
+       1.05 mV and the trimmed offset lost, with a normal start-up time.
+     - serious
+     - The sense sits on cgate, which swings by two gate drops, and sinks
+       2.2 uA or more while the core runs; the pull-up carries 62 to 80 nA,
+       over 100 times the sense's off-leakage at fast and 85 C.
+     - startup bench: injector current while the core runs, 0.001 %,
+       0.000 % and 0.120 % of the output at tt, slow and fast (row
+       startup_injector); trim bench without mismatch: step_mv STEP_MV.
+   * - CP2
+     - A mirror of eight times the area at the same gm/ID would move the
+       mirror pole from about 5 MHz to 0.35 to 0.7 MHz, taking the follower
+       at fast from 57.4 degrees to about 48 to 50 degrees.
+     - serious
+     - The noise was taken from the pair; the mirror was not resized. The
+       margin was bought back with the second stage at 3 uA, Cc of 2.0 pF
+       and Rz re-centred with the bias from the reference.
+     - row pm_follower of the op-amp's own configuration at every corner
+       (FL3), and the noise bench's shares (FL2).
+   * - CP3
+     - Once the op-amp has a layout, the noise bench simulates the
+       extracted op-amp, while the specification takes the noise from the
+       schematic.
+     - moderate
+     - Both figures recorded, and the datasheet says which is which.
+     - signoff sim signoff/milbridge.toml noise --corner tt, with and
+       without --schematic: 13.649 and 13.648 uVrms (design notes,
+       section 1.7).

@@ -8,7 +8,9 @@ config=crossings/milbridge.toml
 out=build/crossings
 jobs=${CROSSING_JOBS:-8}
 
-benches="startup follower exc_switch gain loop headroom system sequencer_cells"
+all_benches="startup follower exc_switch gain loop headroom system sequencer_cells"
+# CROSSING_BENCHES runs some benches again and keeps the others' last runs
+benches=${CROSSING_BENCHES:-$all_benches}
 
 # name, corner and the supply or temperature moved off it
 crossings=(
@@ -20,8 +22,10 @@ crossings=(
     "fast_wcs  fast_wcs -"
 )
 
-rm -rf "$out"
 mkdir -p "$out"
+for bench in $benches; do
+    rm -rf "$out/${bench}"_*
+done
 
 # ---------------------------------------------------------------- runs
 
@@ -42,7 +46,7 @@ done | xargs -P "$jobs" -L 1 bash -c '
 # ---------------------------------------------------------------- table
 
 failed=0
-for bench in $benches; do
+for bench in $all_benches; do
     for crossing in "${crossings[@]}"; do
         read -r name corner at <<<"$crossing"
         log="$out/${bench}_$name.log"

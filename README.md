@@ -82,9 +82,10 @@ in signoff/ and print signoff/pending:
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys, Python 3 with numpy and
-pytest, the IHP SG13G2 kit under PDK_ROOT, and signoff, the project's sign-off
-command. Only a last line of SIGNOFF PASS from signoff is signed off.
+The project needs ngspice 45, Icarus Verilog, Yosys, KLayout (which runs the
+layout script), Python 3 with numpy and pytest, the IHP SG13G2 kit under
+PDK_ROOT, and signoff, the project's sign-off command. Only a last line of
+SIGNOFF PASS from signoff is signed off.
 
 ## Files
 
@@ -96,7 +97,10 @@ The sources are laid out as follows.
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | bench/ | ngspice decks, one per bench |
 | milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py) |
+| layout/ | opamp.py, the KLayout script that draws the op-amp core from the kit's PCells (make layout) |
 | flow/ | Yosys script and the gate-level-to-SPICE converter for the sequencer |
-| signoff/ | the configuration, the copy of the locked rows, and the pending list |
+| signoff/ | the configurations (milbridge.toml for the macro, opamp.toml for the drawn core), the copy of the locked rows, and the pending list |
+| crossings/ | the configuration that adds the passive crossings for make crossings, outside CI |
+| mk/ | make fragments and the crossings script |
 | tests/ | pytest cases |
 | doc/ | datasheet, design notes and design review |

@@ -140,8 +140,10 @@ print offset_c16_mv
 
 * loop gain at code 16, both enables held at VDD. Where Newton fails, the
 * AC analysis's operating point falls back to a 200 us transient whose
-* sources ramp up over 50 us, as in a supply ramp. An operating point run
-* before it in the same way made the AC analysis start from a wrong one.
+* sources ramp up over 50 us, as in a supply ramp. At ss, -20 C and 1.26 V
+* it stops on a vanishing time step, and so did a 2 ms transient with a
+* 500 us ramp. An operating point run before it in the same way made the
+* AC analysis start from a wrong one.
 alter vbias_en_dc dc = $vsup
 alter ven_dc dc = $vsup
 optran 1 1 1 100n 200u 50u

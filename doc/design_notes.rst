@@ -6,9 +6,11 @@
 milbridge design notes
 ==============================
 
-Each entry is a failure that was met while the first-cut circuit was built,
-with its cause and the fix that was made. Figures are from the schematic
-unless an entry says otherwise.
+Each entry is a failure that was met while the circuit was built, with its
+cause and the fix that was made. Figures are from the schematic unless an
+entry says otherwise; once the op-amp is drawn, the benches that instantiate
+it simulate its extracted netlist. Section 6 keeps the records of the runs
+that stay outside CI.
 
 1 Op-amp
 ========
@@ -319,9 +321,16 @@ transient: the headroom, the code 0 and code 31 offsets, the supply current
 and the code 16 offset. The power-down current is that operating point. For
 the loop gain both enables are then held at VDD by DC sources, and the AC
 analysis's operating point falls back to a 200 us transient whose sources
-ramp up over 50 us, which converges at slow. An operating point run just
-before the AC analysis in the same way made the AC analysis start from a
-wrong one (a DC loop gain of -37 dB), so there is none. At tt and fast the
+ramp up over 50 us. That converges at tt, slow, fast and every crossing but
+slow_hv (ss, -20 C, 1.26 V), where it stops on a vanishing time step on
+node en or bias_en. A 2 ms transient with a 500 us ramp converged there in
+a deck that ran the AC analysis alone, but stopped in the same way in the
+bench, and at slow and slow_bcs too. So the follower's loop gain at slow_hv
+is not measured, and that crossing is listed in signoff/pending; its DC
+figures are. An operating point
+run just before the AC analysis in the same way made the AC analysis start
+from a wrong one (a DC loop gain of -37 dB), so there is none. At tt and
+fast the
 bench gives the same figures as before to four digits. The cause of the
 failures, like those of sections 5.3 and 5.4, is not found.
 

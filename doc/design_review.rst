@@ -113,9 +113,10 @@ one case held when simulated.
 3 Review of the first landing
 =============================
 
-The whole macro at typical, tt, slow and fast on the schematic, was reviewed
-by reading every subcircuit and bench and by three short simulations. It
-found three moderate cases, repaired before the op-amp core was drawn.
+The first landing, the whole macro on the schematic at tt, slow and fast,
+was reviewed by reading every subcircuit and bench and by three short
+simulations. The review found three moderate cases, repaired before the
+op-amp core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +170,9 @@ found three moderate cases, repaired before the op-amp core was drawn.
      - The follower bench takes each op-amp's bias from bias cells, one
        op-amp on each of its own supplies (design notes, section 1.8).
      - row pm_follower of the op-amp's own configuration, on the extracted
-       op-amp at every corner: FOLLOWER_FIGURES.
+       op-amp at every corner: 75.5, 80.3 and 68.4 degrees at tt, slow and fast,
+       at 4.32, 3.24 and 6.19 uA (signoff sim signoff/milbridge.toml
+       follower --corner C, extracted op-amp).
 
 4 Review of the changed plan
 ============================
@@ -198,7 +201,8 @@ repairs.
        over 100 times the sense's off-leakage at fast and 85 C.
      - startup bench: injector current while the core runs, 0.001 %,
        0.000 % and 0.120 % of the output at tt, slow and fast (row
-       startup_injector); trim bench without mismatch: step_mv STEP_MV.
+       startup_injector); trim bench without mismatch at tt: step_mv 0.657
+       (make mismatch, nominal run).
    * - CP2
      - A mirror of eight times the area at the same gm/ID would move the
        mirror pole from about 5 MHz to 0.35 to 0.7 MHz, taking the follower

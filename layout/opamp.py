@@ -250,8 +250,8 @@ TREE_Y = 6.5
 TREE_PITCH = 4.5
 LINE_END = 68.0
 
-# Even taps rise from the lower heads and turn first, so that every lead can
-# cross another on Metal3 without touching it.
+# Even taps rise from the lower heads and turn first, so that each tap wire
+# can cross another on Metal3 without touching it.
 TAP_TURN = (4.6, 5.4)
 
 

@@ -342,7 +342,10 @@ step of 1.25e-20 s on node pd at a falling CLK edge 200 us into the run
 (make crossings, sequencer_cells at slow_hv). PD and CLK were driven through
 1 kohm into gate capacitance alone. With 10 fF of input wire load on each,
 the bench runs at that crossing and at tt, slow and fast, with the same
-times (AMP_EN 60.94 us, READY 152.49 us after PD falls).
+times (AMP_EN 60.94 us, READY 152.49 us after PD falls). It then stopped in
+the same way at slow_hot (ss, 85 C, 1.14 V), 230.9 us into the run on a
+falling CLK edge, where it had run without the loads with the same times.
+The cause is not found, and that crossing is listed in signoff/pending.
 
 6 Records outside CI
 ====================

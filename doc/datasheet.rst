@@ -17,9 +17,14 @@ sampling input. The output op-amp's offset is nulled inside its input pair by
 a 5-bit code. A sequencer clocked at 32.768 kHz wakes the macro from
 power-down and asserts READY once VOUT has settled.
 
-Every figure below was printed by ``signoff run signoff/milbridge.toml`` on the
-schematic, with estimated wire loads and junction areas. No layout is drawn
-yet, so no figure comes from an extracted netlist.
+Every figure below was printed by ``signoff run signoff/milbridge.toml`` in
+.ci/run, unless its table names another run. The op-amp core is drawn
+(section 8): every bench that instantiates it (gain, loops, headroom,
+currents, trim, noise and the whole macro) simulates its extracted netlist,
+with the parasitic capacitance that Magic extracts. The reference, the
+excitation switch, the gain resistors and the sequencer's kit cells are
+simulated from their schematics, with estimated wire loads. The column
+View says which.
 
 2 Ports
 =======
@@ -142,9 +147,9 @@ track VOUT for at least the acquisition time below.
      - fast
      - Limit
    * - Wake-up, PD falling to VOUT within 0.5 % (us)
-     - 83.1
-     - 88.9
-     - 77.6
+     - 90.0
+     - 97.7
+     - 82.8
      - 300
    * - READY after PD falling (us)
      - 152.5
@@ -152,18 +157,18 @@ track VOUT for at least the acquisition time below.
      - 152.5
      -
    * - READY less VOUT settled (us)
-     - 69.3
-     - 63.6
-     - 74.9
+     - 62.5
+     - 54.8
+     - 69.7
      - 0 or more
    * - Settling to 0.5 % after a discharged 2 pF sampler joins (us)
-     - 12.2
-     - 16.2
-     - 8.8
+     - 12.8
+     - 16.8
+     - 9.4
      -
 
 The minimum acquisition time is 20 us. It covers the slowest corner with a
-margin of about 4 us, so a sampler that tracks for half a CLK
+margin of about 3 us, so a sampler that tracks for half a CLK
 period (15.3 us) is too short.
 
 6 Offset trim
@@ -177,115 +182,153 @@ output at zero input (milbridge/trim.py), in seven settled simulations.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 46 18 18 18
 
-   * - Trim at 27 C and 1.2 V
-     - Value
+   * - Trim at 27 C and 1.2 V, extracted op-amp
+     - 20 samples (CI)
+     - 100 samples
      - Limit
    * - Span, code 0 less code 31, no mismatch (mV)
-     - 20.26
+     - 20.36
+     - 20.36
      -
    * - Step, no mismatch (mV)
-     - 0.653
+     - 0.657
+     - 0.657
      -
-   * - Untrimmed offset sigma at code 16, 20 samples (mV)
-     - 0.82
+   * - Untrimmed offset sigma at code 16 (mV)
+     - 0.79
+     - 1.08
      -
-   * - Offset after trim, 20 samples (mV)
-     - -0.27 to +0.34
+   * - Offset after trim (mV)
+     - -0.345 to +0.292
+     - -0.345 to +0.350
      - within 0.5
-   * - Codes chosen, 20 samples
-     - 13 to 18
+   * - Codes chosen
+     - 14 to 18
+     - 11 to 20
      -
-   * - Trimmed drift from -20 C to 85 C, 20 samples (uV/C)
-     - -8.2 to +6.8
+   * - Trimmed drift from -20 C to 85 C (uV/C)
+     - -4.7 to +6.7
+     - -12.1 to +11.1
      -
+
+The 20-sample column is the trim row of ``signoff run`` in .ci/run; the
+100-sample column is ``make mismatch`` (the trim bench over 100 fixed-seed
+samples at tt), which stays out of CI. No sample of either misses the
+0.5 mV limit.
 
 7 Characteristics
 =================
 
-The figures below are from the schematic at the three corners: tt (1.2 V,
-27 C), slow (ss, 1.14 V, -20 C, worst-case passives) and fast (ff, 1.26 V,
-85 C, best-case passives).
+The figures below are from ``signoff run signoff/milbridge.toml`` in .ci/run
+at the three corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
+passives) and fast (ff, 1.26 V, 85 C, best-case passives). A row with one
+corner is specified there alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 24
+   :widths: 34 10 10 10 18 18
 
    * - Characteristic
      - tt
      - slow
      - fast
      - Limit
+     - View
    * - Gain error from -10 mV to +10 mV (%)
-     - -0.24
-     - -0.20
-     - -0.40
+     - -0.14
+     - -0.12
+     - -0.26
      - within 2
+     - extracted op-amp
    * - VOUT error at +full scale, whole macro (%)
-     - -0.26
-     - -0.26
-     - -0.36
+     - -0.15
+     - -0.15
+     - -0.24
      - within 2
+     - extracted op-amp
    * - Excitation switch drop into 10 kohm (%)
      - 2.93
      - 2.95
      - 2.83
      - 5 or less
+     - extracted op-amp
    * - Active current, READY high, bridge excluded (uA)
-     - 7.12
-     - 5.34
-     - 10.27
+     - 9.23
+     -
+     -
      - 12 or less at tt
+     - extracted op-amp
    * - Power-down current (nA)
-     - 2.8
-     - 0.21
-     - 136.6
+     -
+     -
+     - 138.8
      - 200 or less at fast
-   * - Power-down current of the sequencer (nA)
-     - 1.9
-     - 0.14
-     - 96.0
-     -
+     - extracted op-amp
    * - Phase margin, A1 loop (deg)
-     - 107.9
-     - 114.9
-     - 99.5
+     - 106.6
+     - 113.8
+     - 98.5
      - 55 or more
+     - extracted op-amp
    * - Phase margin, A2 loop with 2 pF (deg)
-     - 86.1
-     - 87.0
-     - 84.9
+     - 87.3
+     - 87.9
+     - 86.4
      - 55 or more
-   * - A1 DC gain in place (dB)
-     - 51.4
-     - 52.8
-     - 47.3
-     -
+     - extracted op-amp
    * - Reference start-up (us)
-     - 6.5
-     - 9.8
+     - 7.4
+     - 12.8
      - 7.5
      - 30 or less
+     - schematic
+   * - Reference restart after a knock or a brown-out (us)
+     - 2.28
+     - 1.90
+     - 0.88
+     - 30 or less
+     - schematic
    * - Tail VSD, inputs at 0.57 V (mV)
      -
-     - 178.3
+     - 207.6
      -
      - 100 or more
+     - extracted op-amp
    * - Input-pair VSD less 4kT/q, inputs at 0.57 V (mV)
      -
-     - 420.9
+     - 390.3
      -
      - 0 or more
+     - extracted op-amp
    * - Input noise, 1 Hz to 1 kHz (uVrms)
-     - 17.9
+     - 13.65
      -
      -
      - 15 or less (stretch)
+     - extracted op-amp
 
-The noise is from .noise on the schematic at tt. With PD high EXC stays below
-0.1 mV, VOUT within 0.01 mV of VREF and no listed internal node more than
-50 mV from its power-down rail at every corner.
+More figures of the same runs, read from the benches' print-outs:
+
+- Currents at fast: active 13.26 uA; in power-down 138.8 nA, of which the
+  sequencer 96.0 nA, the reference 6.0 nA, the excitation switch 9.1 nA and
+  the amplifier 27.7 nA (13.0 nA of it in the output op-amp). At tt the
+  power-down current is 3.5 nA. The current bench stops on an ngspice time
+  step at slow (design notes, section 5.8), so there is no slow figure and
+  the power-down rows pd_bridge, pd_clamp and pd_floating are listed as not
+  measured at slow.
+- With PD high, EXC stays below 0.1 mV, VOUT within 0.01 mV of VREF and no
+  listed internal node more than 50 mV from its power-down rail, at tt and
+  fast.
+- A1's in-place DC gain is 57.4, 58.9 and 52.2 dB at tt, slow and fast
+  (``signoff sim signoff/milbridge.toml loop --corner C``, extracted op-amp),
+  below the 62 dB that the plan budgets for the common-mode term; every
+  function row is met.
+
+The noise is from ngspice's .noise at tt. With the extracted op-amp it is
+13.648 uVrms; on the schematic (``signoff sim signoff/milbridge.toml noise
+--corner tt --schematic``) it is 13.649 uVrms.
 
 8 Drawn core and area
 =====================
@@ -297,7 +340,10 @@ cascoded mirror, the second stage, Cc and Rz, the power-down switches and the
 trim gates. The script layout/opamp.py places the kit's SG13_dev PCells and
 draws its own wires; ``make layout`` writes the GDS and the picture below.
 signoff's DRC (the kit's KLayout deck) finds no error and its LVS matches the
-schematic (``signoff run signoff/opamp.toml``).
+schematic (``signoff run signoff/opamp.toml`` in .ci/run). As a unity-gain
+follower into 2 pF, biased from the reference, the extracted op-amp has a
+phase margin of 75.5, 80.3 and 68.4 degrees at tt, slow and fast, against
+55 degrees (the same run).
 
 .. figure:: figures/opamp_layout.png
    :width: 100%

@@ -347,6 +347,18 @@ the same way at slow_hot (ss, 85 C, 1.14 V), 230.9 us into the run on a
 falling CLK edge, where it had run without the loads with the same times.
 The cause is not found, and that crossing is listed in signoff/pending.
 
+5.8 Time step on PD in the current bench
+-----------------------------------------
+
+With the reference's standing start-up and the extracted op-amp, the current
+bench at slow stopped with a time step of 1.25e-20 s on node pd at a
+falling CLK edge 169.85 us into the run, so the power-down rows pd_bridge,
+pd_clamp and pd_floating have no figure at slow (signoff run in .ci/run).
+They are met at tt and fast, and they were met at slow before these two
+changes. The stop is of the kind of sections 5.4 and 5.7, whose cause is not
+found, and the three rows at slow are listed in signoff/pending. The
+bench's run at tt took 23.7 minutes, so its time-out is raised to 60.
+
 6 Records outside CI
 ====================
 
@@ -371,3 +383,50 @@ trimmed drift, -20 C to 85 C (uV/C)    -12.1 to +11.1          4.55
 No sample misses the 0.5 mV limit of the trimmed offset; the worst is
 sample 27 at +0.350 mV. Without mismatch the step is 0.657 mV and the span
 20.36 mV. The 0.82 mV sigma of the first cut came from 20 samples.
+
+6.2 Crossings of the ranges
+---------------------------
+
+`make crossings` runs each block's shortest bench once at the crossings
+that the three corners leave out: slow_hv (ss, -20 C, 1.26 V), slow_hot
+(ss, 85 C, 1.14 V), fast_lv (ff, 85 C, 1.14 V), fast_cold (ff, -20 C,
+1.26 V), slow_bcs (ss transistors with bcs passives at slow's supply and
+temperature) and fast_wcs (ff with wcs passives at fast's). The op-amp in
+these benches is the extracted one. The table condenses the rows that it
+printed (build/crossings.txt); the follower and sequencer_cells benches were
+run again after the bench changes of sections 5.6 and 5.7, with
+`CROSSING_BENCHES="follower" make crossings` and
+`CROSSING_BENCHES="follower sequencer_cells" make crossings`, which keep the
+other benches' runs.
+
+=====================================  =======  ========  =======  =========  ========  ========  =========================
+Bench, row (unit)                      slow_hv  slow_hot  fast_lv  fast_cold  slow_bcs  fast_wcs  Limit                    
+=====================================  =======  ========  =======  =========  ========  ========  =========================
+startup, startup (us)                  11.78    7.986     7.766    7.111      12.64     7.508     at most 30
+startup, startup_restart (us)          1.456    1.901     0.8820   0.4677     1.780     0.9216    at most 30
+startup, startup_injector (%)          0.0000   0.0009    0.1111   0.0011     0.0000    0.1507    at most 1
+startup, startup_node_low (V)          -0.0447  -0.0364   -0.0320  -0.0390    -0.0416   -0.0331   at least -0.3
+startup, startup_node_high (V)         0.0345   0.0338    0.0273   0.0171     0.0295    0.0635    at most 0.3
+follower, crossing_follower (deg)      no run   77.84     68.84    71.88      72.99     75.26     at least 55
+exc_switch, crossing_exc_drop (%)      2.540    3.329     3.092    2.464      3.549     2.288     at most 5
+gain, gain (%)                         -0.1100  -0.2002   -0.2920  -0.1139    -0.1293   -0.2692   at least -2, at most 2
+loop, pm_unity (deg)                   113.8    107.7     98.23    103.6      103.2     110.1     at least 55
+loop, pm_g32 (deg)                     87.95    87.80     86.40    86.66      86.77     87.67     at least 55
+headroom, headroom_tail (mV)           326.5    283.8     367.6    414.1      199.6     496.7     at least 100
+headroom, headroom_pair (mV)           388.6    244.0     198.4    357.7      379.7     211.5     at least 0
+system, wake (us)                      95.99    97.46     83.83    83.84      86.06     92.62     at most 300
+system, ready_after_settle (us)        56.50    55.04     68.67    68.65      66.43     59.87     at least 0
+system, exc_drop (%)                   2.573    3.373     3.133    2.496      3.596     2.318     at most 5
+system, function_typical (%)           -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2452   at least -2, at most 2
+system, function (%)                   -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2452   at least -2, at most 2
+system, wake_stretch (us)              95.99    97.46     83.83    83.84      86.06     92.62     at most 150
+system, sample_acquire (us)            16.50    14.81     9.476    10.80      12.41     9.948     at most 20
+sequencer_cells, crossing_amp_en (us)  60.94    no run    60.94    60.94      60.94     60.94     at least 45, at most 76
+sequencer_cells, crossing_ready (us)   152.5    no run    152.5    152.5      152.5     152.5     at least 137, at most 168
+=====================================  =======  ========  =======  =========  ========  ========  =========================
+
+Every figure that was measured meets its limit. Two runs give no figure,
+both listed in signoff/pending: the follower's AC analysis at slow_hv
+(section 5.6) and the sequencer bench at slow_hot (section 5.7). The
+sequencer bench ran at slow_hot before the 10 fF input loads were added,
+with AMP_EN at 60.94 us and READY at 152.49 us.

@@ -35,36 +35,58 @@ ramp with PD low can raise READY before VOUT has settled.
 ## Results
 
 The table gives each figure with its corner and view. Every figure was printed
-by `signoff run signoff/milbridge.toml` on the schematic (no layout is drawn
-yet), the trim figures over 20 fixed-seed mismatch samples. Corners are tt
-(1.2 V, 27 C), slow (ss, 1.14 V, -20 C) and fast (ff, 1.26 V, 85 C).
+by `signoff run signoff/milbridge.toml` in .ci/run, the trim figures over 20
+fixed-seed mismatch samples. The op-amp core is drawn (layout/opamp.py), and
+every bench that instantiates it simulates its extracted netlist (view
+"extracted op-amp"); the reference, the switch, the gain resistors and the
+sequencer's kit cells stay schematics. Corners are tt (1.2 V, 27 C), slow
+(ss, 1.14 V, -20 C) and fast (ff, 1.26 V, 85 C).
 
 | Figure | Specification | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error, -10 mV to +10 mV | within 2 % | -0.24 % | -0.20 % | -0.40 % | schematic |
-| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 83.1 us | 88.9 us | 77.6 us | schematic |
-| READY after VOUT settled | 0 us or more | 69.3 us | 63.6 us | 74.9 us | schematic |
-| VOUT error at +full scale, whole macro | within 2 % | -0.26 % | -0.26 % | -0.36 % | schematic |
-| Acquisition of a discharged 2 pF sampler | 20 us or less | 12.2 us | 16.2 us | 8.8 us | schematic |
-| Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | schematic |
-| Active current, READY high | 12 uA or less at tt | 7.12 uA | 5.34 uA | 10.27 uA | schematic |
-| Power-down current | 200 nA or less at fast | 2.8 nA | 0.21 nA | 136.6 nA | schematic |
-| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 178.3 mV | | schematic |
-| Input-pair VSD less 4kT/q | 0 mV or more at slow | | 420.9 mV | | schematic |
-| Phase margin, A1 loop | 55 deg or more | 107.9 deg | 114.9 deg | 99.5 deg | schematic |
-| Phase margin, A2 loop | 55 deg or more | 86.1 deg | 87.0 deg | 84.9 deg | schematic |
-| Reference start-up | 30 us or less | 6.5 us | 9.8 us | 7.5 us | schematic |
-| Offset after trim, 20 samples | within 0.5 mV | -0.27 to +0.34 mV | | | schematic |
-| Untrimmed offset sigma, 20 samples | reported | 0.82 mV | | | schematic |
-| Trim span, codes 0 to 31 | reported | 20.26 mV | | | schematic |
-| Trimmed drift, -20 C to 85 C | reported | -8.2 to +6.8 uV/C | | | schematic |
-| Input noise, 1 Hz to 1 kHz | 15 uVrms or less (stretch) | 17.9 uVrms | | | schematic |
+| Gain error, -10 mV to +10 mV | within 2 % | -0.14 % | -0.12 % | -0.26 % | extracted op-amp |
+| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 90.0 us | 97.7 us | 82.8 us | extracted op-amp |
+| READY after VOUT settled | 0 us or more | 62.5 us | 54.8 us | 69.7 us | extracted op-amp |
+| VOUT error at +full scale, whole macro | within 2 % | -0.15 % | -0.15 % | -0.24 % | extracted op-amp |
+| Acquisition of a discharged 2 pF sampler | 20 us or less | 12.8 us | 16.8 us | 9.4 us | extracted op-amp |
+| Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | extracted op-amp |
+| Active current, READY high | 12 uA or less at tt | 9.23 uA | not measured | 13.26 uA | extracted op-amp |
+| Power-down current | 200 nA or less at fast | 3.5 nA | not measured | 138.8 nA | extracted op-amp |
+| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted op-amp |
+| Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted op-amp |
+| Phase margin, A1 loop | 55 deg or more | 106.6 deg | 113.8 deg | 98.5 deg | extracted op-amp |
+| Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted op-amp |
+| Reference start-up | 30 us or less | 7.4 us | 12.8 us | 7.5 us | schematic |
+| Reference restart after a knock or a brown-out | 30 us or less (project row) | 2.28 us | 1.90 us | 0.88 us | schematic |
+| Offset after trim, 20 samples | within 0.5 mV | -0.345 to +0.292 mV | | | extracted op-amp |
+| Untrimmed offset sigma, 20 samples | reported | 0.79 mV | | | extracted op-amp |
+| Trim span, codes 0 to 31 | reported | 20.36 mV | | | extracted op-amp |
+| Trimmed drift, -20 C to 85 C, 20 samples | reported | -4.7 to +6.7 uV/C | | | extracted op-amp |
+| Input noise, 1 Hz to 1 kHz | 15 uVrms or less (stretch) | 13.65 uVrms | | | extracted op-amp |
 | Sequencer testbench failures | 0 | 0 | | | RTL |
+
+The current bench at slow stops on an ngspice time step (design notes,
+section 5.8), so the currents and the power-down rows have no slow figure.
+The same noise figure from the schematic (`signoff sim ... noise --schematic`)
+is 13.65 uVrms. Over 100 mismatch samples (`make mismatch`, outside CI) the
+trimmed offset lies within -0.345 to +0.350 mV and the untrimmed sigma is
+1.08 mV.
+
+The drawn op-amp core has its own configuration, signoff/opamp.toml: DRC
+with the kit's deck and LVS against spice/opamp.spice, the follower row
+(phase margin as a unity-gain follower into 2 pF, biased from the reference,
+on the extracted netlist) and the core's area, opamp.area_um2 = 10474 um2
+(`signoff run signoff/opamp.toml` in .ci/run).
+
+| Figure | Specification | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 75.5 deg | 80.3 deg | 68.4 deg | extracted op-amp |
 
 The last line of `signoff run` is SIGNOFF OPEN while any row is listed in
 signoff/pending, which names every row not met and every part not built yet
-(the Python model, the sequencer's OpenROAD flow, the drawn op-amp core and
-the planted faults).
+(the Python model, the sequencer's OpenROAD flow and two planted faults),
+and the power-down rows at slow, where the current bench stops on an ngspice
+time step (design notes, section 5.8).
 
 ## Use
 

@@ -359,6 +359,13 @@ changes. The stop is of the kind of sections 5.4 and 5.7, whose cause is not
 found, and the three rows at slow are listed in signoff/pending. The
 bench's run at tt took 23.7 minutes, so its time-out is raised to 60.
 
+A copy of the bench with PD and CLK driven straight from their sources,
+without the 1 kohm resistors, ran at slow (`signoff sim
+signoff/milbridge.toml current --corner slow` on that copy): active current
+6.94 uA, power-down current 0.40 nA, EXC 2.3e-5 mV and VOUT -0.0002 mV from
+VREF with PD high, no floating node. That change is not yet in the bench,
+since it has not been run at tt and fast or in CI.
+
 6 Records outside CI
 ====================
 

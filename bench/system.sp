@@ -60,7 +60,9 @@ chold hold 0 2p
 * ---------------------------------------------------------------- run
 .control
 save v(vdd) v(pd) v(ready) v(vout) v(vref) v(inp) v(inn) v(exc) v(smp)
+save v(xdut.xcore.amp_en)
 tran 20n 270u
+wrdata wake.txt v(pd) v(xdut.xcore.amp_en) v(vout) v(ready)
 
 let last = length(time) - 1
 let vth = 0.5 * v(vdd)[last]

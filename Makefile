@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 all: build
 
+include mk/flow.mk
 include mk/sequencer.mk
 include mk/layout.mk
 
@@ -24,7 +25,7 @@ $(GMID_STAMP): milbridge/gmid.py
 
 # ---------------------------------------------------------------- everything built from source
 
-build: tables sequencer
+build: tables sequencer flow
 
 # ---------------------------------------------------------------- tests
 

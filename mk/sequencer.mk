@@ -27,9 +27,11 @@ build/sequencer_syn.v: rtl/sequencer.sv flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(SEQUENCER_LIBERTY) RTL=$< NETLIST=$@ \
 	    yosys -q -l build/sequencer_syn.log -c flow/synth.tcl
 
-build/sequencer.spice: build/sequencer_syn.v flow/netlist_spice.py
-	python3 flow/netlist_spice.py --library $(SEQUENCER_CELLS) \
-	    --ports "$(SEQUENCER_PORTS)" --wire-cap 2f -o $@ $<
+# ---------------------------------------------------------------- routed transistor view
+
+build/sequencer.spice: $(FLOW_STAMP) flow/routed_spice.py
+	python3 flow/routed_spice.py --library $(SEQUENCER_CELLS) \
+	    --spef $(FLOW_SPEF) --ports "$(SEQUENCER_PORTS)" -o $@ $(FLOW_CDL)
 
 # ---------------------------------------------------------------- logic testbench
 

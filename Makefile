@@ -11,6 +11,7 @@ all: build
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/model.mk
 
 # ---------------------------------------------------------------- gm/ID tables
 

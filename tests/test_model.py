@@ -1,0 +1,216 @@
+# ---------------------------------------------------------------------------
+# test_model.py  model equations against hand-worked answers
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from milbridge import model
+
+IDEAL = 1e12
+VREF = 0.6
+
+
+# ---------------------------------------------------------------- gain error
+
+def test_ideal_gains_give_32():
+    x = model.output(0.01, 0.58, VREF, IDEAL, IDEAL, 31.0, 31.0)
+    assert x == pytest.approx(0.32, rel=1e-9)
+
+
+def test_a2_alone_sets_the_gain_error():
+    # x = 32 d / (1 + 32 / A2): A2 = 3200 gives 1/1.01 - 1 = -0.990 %
+    error = model.gain_error_pct(VREF, VREF, IDEAL, 3200.0, 31.0, 31.0)
+    assert error == pytest.approx(100 * (1 / 1.01 - 1), rel=1e-6)
+
+
+def test_a1_gain_enters_at_half_weight():
+    # A1 sees INN = VCM - d/2, so x = 16 d + 16 d / (1 + e) with e = 1 / (A1 beta1)
+    a1 = 1000.0
+    epsilon = 32 / (31 * a1)
+    error = model.gain_error_pct(VREF, VREF, a1, IDEAL, 31.0, 31.0)
+    assert error == pytest.approx(-50 * epsilon / (1 + epsilon), rel=1e-6)
+
+
+def test_common_mode_term_sign_and_size():
+    # VCM 22.5 mV below VREF with A1 = 750: -30 uV at the input, -0.3 % of full scale
+    vcm = VREF - 0.0225
+    term = model.common_mode_term(vcm, VREF, 750.0)
+    assert term == pytest.approx(-30e-6)
+    balance = model.output(0.0, vcm, VREF, 750.0, IDEAL, 31.0, 31.0)
+    assert balance / 32 == pytest.approx(term * 32 / 31 / (1 + 32 / (31 * 750)), rel=1e-6)
+    high = model.full_scale_error_pct(vcm, VREF, 750.0, IDEAL, 31.0, 31.0)
+    low = model.full_scale_error_pct(VREF + 0.0225, VREF, 750.0, IDEAL, 31.0, 31.0)
+    assert high < 0 < low
+
+
+def test_ratio_mismatch_moves_the_gain():
+    # Rd/Rc of 30 with Rb/Ra of 30: 1 + 30 = 31 against 32
+    error = model.gain_error_pct(VREF, VREF, IDEAL, IDEAL, 30.0, 30.0)
+    assert error == pytest.approx(100 * (31 / 32 - 1), rel=1e-6)
+
+
+def test_level_gain_interpolates_in_either_order():
+    forward = model.level_gain([-0.3, 0.0, 0.3], [1e4, 3e4, 2e4])
+    backward = model.level_gain([0.3, 0.0, -0.3], [2e4, 3e4, 1e4])
+    for level in (-0.5, -0.15, 0.0, 0.15, 0.5):
+        assert forward(level) == backward(level)
+    assert forward(-0.15) == pytest.approx(2e4)
+    assert forward(0.15) == pytest.approx(2.5e4)
+    assert forward(0.5) == pytest.approx(2e4)
+
+
+def test_level_dependent_gain_bends_the_chord():
+    flat = model.chord_error_pct(0.01, VREF, VREF, IDEAL, 3e4, 31.0, 31.0)
+    falling = model.level_gain([-0.32, 0.0, 0.32], [3e4, 3e4, 3e3])
+    bent = model.chord_error_pct(0.01, VREF, VREF, IDEAL, falling, 31.0, 31.0)
+    other = model.chord_error_pct(-0.01, VREF, VREF, IDEAL, falling, 31.0, 31.0)
+    assert bent < flat
+    assert other == pytest.approx(flat, rel=1e-3)
+
+
+def test_duplicate_level_fails():
+    with pytest.raises(model.ModelError):
+        model.level_gain([0.0, 0.0], [1e4, 2e4])
+
+
+def test_nan_gain_fails():
+    with pytest.raises(model.ModelError):
+        model.output(0.01, 0.58, VREF, float("nan"), IDEAL, 31.0, 31.0)
+
+
+# ---------------------------------------------------------------- offset and trim
+
+def test_trim_law_at_the_architecture_figures():
+    # n I_D r = 0.3226 mV: +10.32 mV at code 0, 0 at 16, -9.68 mV at 31
+    n, idr = 1.2, 0.3226e-3 / 1.2
+    assert model.trim_correction(0, n, idr) == pytest.approx(10.3232e-3)
+    assert model.trim_correction(16, n, idr) == 0
+    assert model.trim_correction(31, n, idr) == pytest.approx(-9.6780e-3)
+    assert model.trim_step(n, idr) == pytest.approx(0.6452e-3)
+
+
+def test_trim_code_outside_range_fails():
+    with pytest.raises(model.ModelError):
+        model.trim_correction(32, 1.2, 0.27e-3)
+
+
+def test_residual_is_half_a_step_and_the_non_uniformity():
+    assert model.trim_residual(0.645e-3, 0.08e-3) == pytest.approx(0.4025e-3)
+
+
+def test_pelgrom_pair():
+    # 2.2 mV um over 240 um2, difference of two devices: 0.2008 mV
+    sigma = model.pelgrom_offset(2.2e-3, 0.0, 240.0, 29.0)
+    assert sigma == pytest.approx(math.sqrt(2) * 2.2e-3 / math.sqrt(240.0))
+    with_beta = model.pelgrom_offset(2.2e-3, 0.0033, 240.0, 29.0)
+    assert with_beta > sigma
+
+
+def test_untrimmed_sigma_refers_mirror_through_gm_ratio():
+    # mirror 1.74 mV at its gate, gm/ID 10 against 29: 0.6 mV at the input
+    one = model.untrimmed_sigma(0.0, 1.74e-3, 29.0, 10.0, opamps=1)
+    assert one == pytest.approx(1.74e-3 * 10 / 29)
+    both = model.untrimmed_sigma(0.2e-3, 1.74e-3, 29.0, 10.0)
+    assert both == pytest.approx(math.sqrt(2) * math.hypot(0.2e-3, 0.6e-3), rel=1e-3)
+
+
+def test_trimmed_drift_is_correction_over_temperature():
+    # 1 mV of PTAT correction at 27 C moves 3.33 uV/K
+    assert model.trimmed_drift(1e-3, 27.0) == pytest.approx(1e-3 / 300.15)
+    assert model.trimmed_drift(-1e-3, 27.0) == pytest.approx(-1e-3 / 300.15)
+
+
+# ---------------------------------------------------------------- noise
+
+def test_white_noise_integral():
+    # 50 nV/rtHz from 1 Hz to 1 kHz: 50n sqrt(999) = 1.580 uV
+    assert model.noise_rms(50e-9, 0.0) == pytest.approx(50e-9 * math.sqrt(999.0))
+
+
+def test_flicker_noise_integral():
+    # 3.7 uV/rtHz at 1 Hz with a 100 nV floor: corner 1369 Hz
+    white = 100e-9
+    corner = (3.7e-6 / white) ** 2 - 1
+    rms = model.noise_rms(white, corner)
+    expected = math.sqrt(white ** 2 * 999 + white ** 2 * corner * math.log(1000))
+    assert rms == pytest.approx(expected)
+    assert model.noise_density(1.0, white, corner) == pytest.approx(3.7e-6)
+    assert model.noise_density(corner, white, corner) == pytest.approx(white * math.sqrt(2))
+
+
+def test_noise_band_backwards_fails():
+    with pytest.raises(model.ModelError):
+        model.noise_rms(50e-9, 10.0, 1e3, 1.0)
+
+
+# ---------------------------------------------------------------- wake-up
+
+def test_amp_enable_at_second_edge():
+    # two periods of 32.768 kHz less 100 ns: 60.935 us
+    assert model.amp_enable_delay(32768.0, 100e-9) == pytest.approx(2 / 32768 - 100e-9)
+
+
+def test_enable_slews_the_output_step():
+    assert model.enable_time(0.32, 0.5e6) == pytest.approx(0.64e-6)
+    assert model.enable_time(-0.32, 0.5e6) == pytest.approx(0.64e-6)
+
+
+def test_single_pole_settling():
+    # ln(200) / (2 pi 30 kHz) = 28.1 us
+    expected = math.log(200) / (2 * math.pi * 30e3)
+    assert model.settling_time(30e3, 90.0) == pytest.approx(expected, rel=1e-9)
+
+
+def critical_margin():
+    # zeta = sin(PM) / (2 sqrt(cos(PM))) = 1
+    low, high = 60.0, 89.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        margin = math.radians(middle)
+        if math.sin(margin) / (2 * math.sqrt(math.cos(margin))) < 1:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_critically_damped_settling():
+    margin = critical_margin()
+    wc = 2 * math.pi * 30e3
+    wn = wc / math.sqrt(math.cos(math.radians(margin)))
+    low, high = 1.0, 20.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (1 + middle) * math.exp(-middle) > 0.005:
+            low = middle
+        else:
+            high = middle
+    expected = (low + high) / 2 / wn
+    assert model.settling_time(30e3, margin) == pytest.approx(expected, rel=1e-3)
+
+
+def test_low_margin_rings_longer():
+    wide = model.settling_time(30e3, 87.0)
+    ringing = model.settling_time(30e3, 40.0)
+    assert ringing > wide
+    assert model.settling_time(60e3, 87.0) == pytest.approx(wide / 2, rel=1e-6)
+
+
+def test_wake_waits_for_the_later_start_in_either_order():
+    assert model.wake_time(10e-6, 61e-6, 1e-6, 25e-6) == pytest.approx(87e-6)
+    assert model.wake_time(70e-6, 61e-6, 1e-6, 25e-6) == pytest.approx(96e-6)
+
+
+def test_bad_margin_fails():
+    with pytest.raises(model.ModelError):
+        model.settling_time(30e3, 0.0)
+    with pytest.raises(model.ModelError):
+        model.settling_time(float("nan"), 60.0)
+
+
+def test_level_gain_is_incremental():
+    # A = 1e4 (1 + l): the error to l = 0.5 is ln(1.5) / 1e4, not 0.5 / A(0.5)
+    gain = model.level_gain([0.0, 1.0], [1e4, 2e4])
+    assert model.input_error(gain, 0.5) == pytest.approx(math.log(1.5) / 1e4, rel=1e-6)
+    assert model.input_error(3e4, 0.3) == pytest.approx(1e-5)

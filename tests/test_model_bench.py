@@ -1,0 +1,172 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py  model bench decks, print-outs and macro figures
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from milbridge import measure, model_bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+# ---------------------------------------------------------------- decks
+
+def test_pwl_steps_with_short_edges():
+    text = model_bench.pwl([(0, "0"), (40.0, "{vdd}")])
+    assert text == "pwl(0 0 40u 0 40.01u {vdd})"
+
+
+def test_code_sources_follow_the_schedule():
+    text = model_bench.code_sources([(0.0, 8), (110.0, 24), (170.0, 16)], 16)
+    lines = dict(line.split(None, 1) for line in text.splitlines())
+    assert lines["vt4s"] == "t4s 0 dc {vdd} pwl(0 0 110u 0 110.01u {vdd} 170u {vdd} 170.01u {vdd})"
+    assert lines["vt3s"] == "t3s 0 dc 0 pwl(0 {vdd} 110u {vdd} 110.01u {vdd} 170u {vdd} 170.01u 0)"
+    assert lines["vt0s"] == "t0s 0 dc 0"
+    assert lines["rt2"] == "t2s t2 1k"
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_sources([(0.0, 32)], 32)
+
+
+def test_system_deck_takes_cells_from_signoff():
+    source = (ROOT / "bench" / "system.sp").read_text()
+    deck = model_bench.system_deck(source, "/run/header.spice", "/run/cells.spice", ROOT)
+    lines = deck.splitlines()
+    assert lines[0] == source.splitlines()[0]
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "$ROOT" not in deck
+    assert f".include {ROOT}/spice/inamp.spice" in lines
+    assert ".include sequencer_cosim.spice" in lines
+    assert not any(line.endswith(("/bias.spice", "/opamp.spice", "/exc_switch.spice"))
+                   for line in lines)
+    assert deck.count(".control") == 1
+
+
+def test_system_deck_without_control_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.system_deck("title\n.end\n", "h", "n", ROOT)
+
+
+def test_system_timing_as_the_deck_drives_it():
+    clock, phase = model_bench.system_timing((ROOT / "bench" / "system.sp").read_text())
+    assert clock == 32768.0
+    assert phase == pytest.approx(100e-9)
+
+
+def test_system_timing_missing_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.system_timing(".param tclk = 30.5u\n")
+
+
+@pytest.mark.parametrize("text, value", [("100n", 1e-7), ("1.5meg", 1.5e6), ("2", 2.0),
+                                         ("-3.3e-2", -0.033), ("10U", 1e-5)])
+def test_spice_numbers(text, value):
+    assert model_bench.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.spice_number("1.2.3n")
+
+
+# ---------------------------------------------------------------- print-outs
+
+def test_printed_values():
+    text = "Doing analysis\ndc_x = 3.195e-01\nac_a1 = 7.48e+02\n"
+    assert model_bench.printed(text, ("dc_x", "ac_a1")) == {"dc_x": 0.3195, "ac_a1": 748.0}
+
+
+def test_missing_print_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("dc_x = 0.3\n", ("dc_x", "ac_a2"))
+
+
+def test_garbled_print_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.printed("dc_x = 0.3v\n", ("dc_x",))
+
+
+def test_bench_outside_signoff_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.Bench({})
+
+
+# ---------------------------------------------------------------- devices
+
+THERMAL = 0.025865
+
+
+def test_gm_id_of_a_weak_inversion_sweep():
+    # I = I0 exp(V / (n UT)) with n = 1.2: gm/ID = 32.2 S/A at every current
+    voltage = -np.arange(0, 0.5, 0.002)
+    current = 1e-12 * np.exp(np.abs(voltage) / (1.2 * THERMAL))
+    gm_id, peak = model_bench.gm_id_at(voltage, current, 1e-7)
+    assert gm_id == pytest.approx(1 / (1.2 * THERMAL), rel=1e-3)
+    assert peak == pytest.approx(1 / (1.2 * THERMAL), rel=1e-3)
+
+
+def test_gm_id_falls_into_strong_inversion():
+    voltage = np.arange(0, 1.0, 0.002)
+    drive = (voltage - 0.4) / (2 * 1.2 * THERMAL)
+    current = 1e-6 * np.log1p(np.exp(drive)) ** 2
+    weak, peak = model_bench.gm_id_at(voltage, current, float(current[50]))
+    strong, _ = model_bench.gm_id_at(voltage, current, float(current[-10]))
+    assert strong < weak <= peak * 1.0001
+
+
+def test_gm_id_outside_the_sweep_fails():
+    voltage = np.arange(0, 0.5, 0.01)
+    current = 1e-12 * np.exp(voltage / (1.2 * THERMAL))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gm_id_at(voltage, current, 1.0)
+
+
+def test_kit_mismatch_read(tmp_path):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder.mkdir(parents=True)
+    lines = [f".param {name}  = {value}" for name, value in
+             (("sg13g2_lv_nmos_delvto_mm", 0.0039), ("sg13g2_lv_nmos_factuo_mm", 0.005),
+              ("sg13g2_lv_pmos_delvto_mm", 0.0022), ("sg13g2_lv_pmos_factuo_mm", 0.0033))]
+    (folder / "sg13g2_moslv_mismatch.lib").write_text("\n".join(lines) + "\n")
+    values = model_bench.kit_mismatch(tmp_path)
+    assert values == {"pmos_vt": 0.0022, "pmos_beta": 0.0033, "nmos_vt": 0.0039, "nmos_beta": 0.005}
+    (folder / "sg13g2_moslv_mismatch.lib").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.kit_mismatch(tmp_path)
+
+
+# ---------------------------------------------------------------- whole macro
+
+def macro(tau=5e-6, vout_final=0.92, d=0.01):
+    time = np.linspace(0, 270e-6, 27001)
+    pd = np.where(time < 32e-6, 1.2, 0.0)
+    start = 93e-6
+    vout = np.where(time < start, 0.6, vout_final + (0.6 - vout_final) * np.exp(-(time - start) / tau))
+    smp = np.where(time < 207e-6, 0.0, 1.2)
+    return {"time": time, "vdd": np.full_like(time, 1.2), "pd": pd, "vout": vout,
+            "vref": np.full_like(time, 0.6), "inp": np.full_like(time, 0.59 + d / 2),
+            "inn": np.full_like(time, 0.59 - d / 2), "smp": smp}
+
+
+def test_macro_wake_and_error():
+    # 61 us to AMP_EN, then ln(200) time constants to 0.5 % of the output step
+    wake, error = model_bench.system_figures(macro())
+    assert wake == pytest.approx(61e-6 + 5e-6 * math.log(200), rel=1e-3)
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+
+def test_macro_error_sign():
+    _, error = model_bench.system_figures(macro(vout_final=0.6 + 0.32 * 0.99))
+    assert error == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_macro_without_pd_edge_fails():
+    waves = macro()
+    waves["pd"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        model_bench.system_figures(waves)

@@ -13,6 +13,7 @@ include mk/flow.mk
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/figures.mk
+include mk/model.mk
 
 # ---------------------------------------------------------------- gm/ID tables
 

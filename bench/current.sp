@@ -12,7 +12,9 @@ milbridge supply current down and ready, sequencer as kit cells
 .include $ROOT/build/sequencer.spice
 
 * A dfrbpq master latch can flip in one time step on a CLK edge at the
-* default trtol, which sends READY early.
+* default trtol, which sends READY early. milbridge/current.py runs the deck
+* again at trtol 7 when ngspice stops on a time step, and the READY check
+* below fails any run in which a latch flipped on a wrong edge.
 .option trtol=1
 
 * ---------------------------------------------------------------- timing
@@ -32,10 +34,13 @@ vopamp  vdd     vdd_op   0
 vrs     vrs     0 {vref}
 rref    vrs     vref 1k
 
+* PD and CLK come from kit buffers on their own supply. Through 1 kohm
+* alone the transient stopped on a vanishing time step on PD at slow.
 vpd     pds     0 pwl(0 {vdd} {tpd} {vdd} {tpd + 10n} 0)
-rpd     pds     pd 1k
 vclk    clks    0 pulse(0 {vdd} {tclk0} 10n 10n {tclk/2 - 10n} {tclk})
-rclk    clks    clk 1k
+vdriver vdriver 0 {vdd}
+xpddrv  pd      pds     vdriver 0 sg13g2_buf_1
+xclkdrv clk     clks    vdriver 0 sg13g2_buf_1
 
 * trim code 16
 vt4     t4s     0 {vdd}
@@ -67,21 +72,26 @@ rol     opo vref 1meg
 .control
 save all vseq#branch vbias#branch vexc#branch vamp#branch vopamp#branch
 * A 20 ns step limit let the step collapse on a CLK edge at slow.
-tran 20n 370u 0 10n
+* The run ends just after the active window, between CLK edges.
+tran 20n 360.7u 0 10n
 
 let vth = 0.6
 let tclk = 1 / 32768
 let pd_from = 2u + 2 * tclk
 let pd_to = 2u + 4 * tclk
-let on_from = 2u + 10 * tclk
-let on_to = 2u + 12 * tclk
+let on_from = 2u + 9.75 * tclk
+let on_to = 2u + 11.75 * tclk
 let t_check = pd_to - 1u
 
-* READY must be high before the active window opens
+* READY must rise at the fifth CLK edge after PD falls, before the active
+* window opens. A flip-flop that flips on a wrong edge in the solver fails
+* the bench here.
+let ready_from = 2u + 8.5 * tclk
+let ready_to = 2u + 9.5 * tclk
 let t_ready = -1
 meas tran t_ready when v(ready) = $&vth rise = 1 >> meas.log
-if t_ready < 0 | t_ready > on_from
-  echo "error: READY is not high before the active window"
+if t_ready < ready_from | t_ready > ready_to
+  echo "error: READY did not rise at the fifth CLK edge after PD fell"
 else
   meas tran iseq_pd  avg vseq#branch   from = $&pd_from to = $&pd_to >> meas.log
   meas tran ibias_pd avg vbias#branch  from = $&pd_from to = $&pd_to >> meas.log

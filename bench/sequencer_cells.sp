@@ -16,13 +16,13 @@ vsupply vdd 0 {vdd}
 
 * PD falls 100 ns after a rising CLK edge, the slowest phase for AMP_EN
 vpd     pd_source  0 pwl(0 {vdd} {tpd_fall} {vdd} {tpd_fall + 10n} 0)
-rpd     pd_source  pd  1k
 vclk    clk_source 0 pulse(0 {vdd} {tclk0} 10n 10n {tclk/2 - 10n} {tclk})
-rclk    clk_source clk 1k
-* input wire loads; with the gates alone on PD the transient stopped on a
-* vanishing time step at a CLK edge at ss and 1.26 V
-cpd     pd  0 10f
-cclk    clk 0 10f
+
+* PD and CLK come from kit buffers on their own supply. Through 1 kohm
+* alone the transient stopped on a vanishing time step on PD at a CLK edge.
+vdriver  vdriver    0 {vdd}
+xpd_drv  pd  pd_source  vdriver 0 sg13g2_buf_1
+xclk_drv clk clk_source vdriver 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- sequencer
 

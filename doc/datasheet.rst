@@ -17,14 +17,49 @@ sampling input. The output op-amp's offset is nulled inside its input pair by
 a 5-bit code. A sequencer clocked at 32.768 kHz wakes the macro from
 power-down and asserts READY once VOUT has settled.
 
-Every figure below was printed by ``signoff run signoff/milbridge.toml`` in
-.ci/run, unless its table names another run. The op-amp core is drawn
-(section 8): every bench that instantiates it (gain, loops, headroom,
-currents, trim, noise and the whole macro) simulates its extracted netlist,
-with the parasitic capacitance that Magic extracts. The reference, the
-excitation switch, the gain resistors and the sequencer's kit cells are
-simulated from their schematics, with estimated wire loads. The column
-View says which.
+::
+
+   PD, CLK --> [sequencer] --BIAS_EN--> [bias] --IBN1--> A1
+                   |   |        |               --IBN2--> A2
+                   |   |        +--EXC_ONB--> [exc_switch] --EXC--> bridge
+                   |   +--AMP_EN--> A1, A2, VOUT clamp
+                   +--READY                                  |        |
+                                                            INN      INP
+   [inamp]
+     INN --> A1(+)   OUT1 = VREF + (32/31)(INN - VREF)   Ra 1 unit, Rb 31 units
+     INP --> A2(+)   VOUT = VREF + 32 (INP - INN)        Rc 1 unit, Rd 31 units
+     TRIM[4:0] --> A2's tap, A1 strapped to code 16
+
+The op-amp core is drawn (section 9), and every bench that instantiates it
+simulates its extracted netlist, with the capacitance that Magic extracts.
+The reference, the excitation switch and the gain resistors are simulated
+from their schematics with estimated wire loads. The sequencer is its routed
+netlist of kit cells, with the capacitance of each routed net. Each figure
+below names its view (extracted, schematic or model) and the run that made
+it. The runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Run
+     - Command
+   * - CI
+     - ``signoff run signoff/milbridge.toml`` in .ci/run on a clean clone
+       (section 11 gives the commit)
+   * - CI core
+     - ``signoff run signoff/opamp.toml`` in the same .ci/run
+   * - mismatch
+     - ``make mismatch``, the trim bench over 100 fixed-seed samples at tt
+   * - figures
+     - ``make figures``, the wake-up and trim plots
+   * - linearity
+     - ``make linearity``, the model's gain error at 41 inputs per corner
+   * - spectrum
+     - ``make noise-spectrum``, the input-noise spectrum at tt
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
+passives) and fast (ff, 1.26 V, 85 C, best-case passives).
 
 2 Ports
 =======
@@ -70,8 +105,8 @@ The macro has the following ports.
      - output
      - high once VOUT has settled after PD falls
 
-3 Operating states
-==================
+3 Operating states and power-up
+===============================
 
 PD high holds the macro down. When PD falls the reference and the bridge start
 at once, the op-amps follow at the second rising CLK edge and READY at the
@@ -117,35 +152,210 @@ fifth. The table lists each state.
      - VREF + 32 (INP - INN)
      - high
 
-4 Power-up
-==========
-
 PD must be high while VDD ramps. PD is the sequencer's only reset, so a ramp
 with PD low can leave the sequencer in any state and raise READY before VOUT
 has settled. The reference starts from a VDD ramp or from PD falling. A
 standing start-up senses its core all the time PD is low, so the reference
-also comes back by itself after its core is stopped or the supply browns out:
-within 2.3 us after its core is held at zero for 1 us, and by the end of a
-50 us ramp back from 0.5 V (startup bench on the schematic, at tt, slow and
-fast).
+also comes back by itself after its core is stopped or the supply browns out.
 
-5 Timing
-========
+4 Electrical characteristics
+============================
 
-AMP_EN rises two CLK periods after PD falls at the latest, and READY three
-periods after AMP_EN. A sampler that joins VOUT after READY draws charge from
-it, and VOUT then settles again with the gain-of-32 loop. The sampler must
-track VOUT for at least the acquisition time below.
+The table gives every specified figure. Typ is the tt corner, and min and
+max are taken over tt, slow and fast. A row that the specification names at
+one corner gives that corner alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 26 22 8 8 8 12 8 8
 
-   * - Timing, PD falling 100 ns after a rising CLK edge
+   * - Characteristic
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - View
+     - Run
+   * - Gain error (%)
+     - -10 mV to +10 mV
+     - -0.26
+     - -0.14
+     - -0.12
+     - within 2
+     - extracted
+     - CI
+   * - VOUT error, whole macro (%)
+     - +10 mV, after READY
+     - -0.24
+     - -0.15
+     - -0.15
+     - within 2
+     - extracted
+     - CI
+   * - Wake-up (us)
+     - PD falling to VOUT within 0.5 %
+     - 82.8
+     - 90.0
+     - 97.7
+     - 300 or less
+     - extracted
+     - CI
+   * - READY less VOUT settled (us)
+     - PD falling 100 ns after a CLK edge
+     - 54.8
+     - 62.5
+     - 69.7
+     - 0 or more
+     - extracted
+     - CI
+   * - Active current (uA)
+     - READY high, zero input, bridge excluded, tt
+     -
+     - 9.24
+     -
+     - 12 or less
+     - extracted
+     - CI
+   * - Power-down current (nA)
+     - PD high, fast (ff, 1.26 V, 85 C)
+     -
+     -
+     - 158.5
+     - 200 or less
+     - extracted
+     - CI
+   * - Offset after trim (mV)
+     - 27 C, 1.2 V, 20 mismatch samples
+     - -0.345
+     -
+     - +0.292
+     - within 0.5
+     - extracted
+     - CI
+   * - Phase margin, A1 loop (deg)
+     - feedback 31/32, in place
+     - 98.5
+     - 106.6
+     - 113.8
+     - 55 or more
+     - extracted
+     - CI
+   * - Phase margin, A2 loop (deg)
+     - feedback 1/32, 2 pF
+     - 86.4
+     - 87.3
+     - 87.9
+     - 55 or more
+     - extracted
+     - CI
+   * - Phase margin, follower (deg)
+     - op-amp alone, unity gain, 2 pF
+     - 68.4
+     - 75.5
+     - 80.3
+     - 55 or more
+     - extracted
+     - CI core
+   * - Tail VSD (mV)
+     - inputs at 0.57 V, slow
+     - 207.6
+     -
+     -
+     - 100 or more
+     - extracted
+     - CI
+   * - Input-pair VSD less 4kT/q (mV)
+     - inputs at 0.57 V, slow
+     - 390.3
+     -
+     -
+     - 0 or more
+     - extracted
+     - CI
+   * - Excitation switch drop (%)
+     - 10 kohm bridge
+     - 2.83
+     - 2.93
+     - 2.95
+     - 5 or less
+     - extracted
+     - CI
+   * - EXC with PD high (mV)
+     - PD high
+     - 0.00002
+     - 0.0013
+     - 0.082
+     - 10 or less
+     - extracted
+     - CI
+   * - VOUT less VREF with PD high (mV)
+     - PD high
+     - -0.0055
+     - -0.0009
+     - -0.0002
+     - within 3
+     - extracted
+     - CI
+   * - Reference start-up (us)
+     - PD falling, and VDD ramp with EN high
+     - 7.4
+     - 7.4
+     - 12.8
+     - 30 or less
+     - schematic
+     - CI
+   * - Input noise (uVrms)
+     - 1 Hz to 1 kHz, tt
+     -
+     - 13.65
+     -
+     - 15 or less (stretch)
+     - extracted
+     - CI
+   * - Model wake-up error (%)
+     - model against transistors
+     - -4.59
+     - -3.26
+     - -2.09
+     - within 15
+     - model
+     - CI
+
+5 Timing and acquisition
+========================
+
+AMP_EN rises two CLK periods after PD falls at the latest, and READY three
+periods after AMP_EN. When AMP_EN rises the op-amps start from power-down
+with their outputs at the rails, so VOUT swings past its final value (to
+1.01 V at tt) before the gain-of-32 loop settles it. READY is timed by the
+clock alone, so its margin over the settled VOUT is smallest at slow.
+
+.. figure:: figures/wakeup.png
+   :width: 100%
+
+   Wake-up of the whole macro at tt (1.2 V, 27 C) at +full scale into 2 pF,
+   with PD, AMP_EN, VOUT and READY against time from PD falling and t_wake
+   and t_ready as the system bench prints them (milbridge/wake_figure.py,
+   run figures).
+
+The table gives the wake-up timing of the same runs, with PD falling 100 ns
+after a rising CLK edge, the slowest phase for AMP_EN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Timing (extracted, run CI)
      - tt
      - slow
      - fast
      - Limit
+   * - AMP_EN after PD falling (us)
+     - 60.9
+     - 60.9
+     - 60.9
+     -
    * - Wake-up, PD falling to VOUT within 0.5 % (us)
      - 90.0
      - 97.7
@@ -156,37 +366,45 @@ track VOUT for at least the acquisition time below.
      - 152.5
      - 152.5
      -
-   * - READY less VOUT settled (us)
-     - 62.5
-     - 54.8
-     - 69.7
-     - 0 or more
    * - Settling to 0.5 % after a discharged 2 pF sampler joins (us)
      - 12.8
      - 16.8
      - 9.4
-     -
+     - 20
 
-The minimum acquisition time is 20 us. It covers the slowest corner with a
-margin of about 3 us, so a sampler that tracks for half a CLK
-period (15.3 us) is too short.
+A sampler that joins VOUT after READY draws charge from it, and VOUT then
+settles again with the gain-of-32 loop. The sampler must track VOUT for at
+least 20 us, the acquisition time. That covers the slowest corner with a
+margin of about 3 us, so a sampler that tracks for half a CLK period
+(15.3 us) is too short.
 
 6 Offset trim
 =============
 
 TRIM[4:0] selects the tap at which the tail current of the output op-amp
 enters the rppd string between its two sources. Each code step moves the
-input-referred offset by about 0.65 mV, and code 16 is the centre. The
-first op-amp is strapped to code 16. The code is found by bisection on the
-output at zero input (milbridge/trim.py), in seven settled simulations.
+input-referred offset by about 0.66 mV, and code 16 is the centre. The first
+op-amp is strapped to code 16. The code is found by bisection on the output at
+zero input (milbridge/trim.py), in seven settled simulations.
+
+.. figure:: figures/offset_trim.png
+   :width: 100%
+
+   Input-referred offset of the output op-amp at tt against trim code for
+   the nominal part, with the 0.5 mV band of the specification and, for 100
+   fixed-seed mismatch samples, the offset at code 16 and at the chosen code
+   (milbridge/trim_figure.py, run figures, samples from run mismatch).
+
+The table gives the trim figures at 27 C and 1.2 V with the extracted
+op-amp.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Trim at 27 C and 1.2 V, extracted op-amp
+   * - Trim figure
      - 20 samples (CI)
-     - 100 samples
+     - 100 samples (mismatch)
      - Limit
    * - Span, code 0 less code 31, no mismatch (mV)
      - 20.36
@@ -213,154 +431,201 @@ output at zero input (milbridge/trim.py), in seven settled simulations.
      - -12.1 to +11.1
      -
 
-The 20-sample column is the trim row of ``signoff run`` in .ci/run; the
-100-sample column is ``make mismatch`` (the trim bench over 100 fixed-seed
-samples at tt), which stays out of CI. No sample of either misses the
-0.5 mV limit.
+No sample of either run misses the 0.5 mV limit. The correction is
+proportional to the tail current, which the reference makes PTAT, so a
+trimmed part drifts by its correction over temperature.
 
-7 Characteristics
-=================
+7 Noise
+=======
 
-The figures below are from ``signoff run signoff/milbridge.toml`` in .ci/run
-at the three corners: tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
-passives) and fast (ff, 1.26 V, 85 C, best-case passives). A row with one
-corner is specified there alone.
+The input-referred noise comes from ngspice's .noise analysis of the
+instrumentation amplifier at tt, with the bridge as its source. ngspice's
+devices are silent in a transient, so this is the only source of the noise
+figures. From 1 Hz to 1 kHz the input noise is 13.65 uVrms with the extracted
+op-amp (run CI) and 13.65 uVrms on the schematic
+(``signoff sim signoff/milbridge.toml noise --corner tt --schematic``),
+against the 15 uVrms stretch row. Flicker noise of the input pairs and the
+mirror loads dominates below the corner frequency.
+
+At tt the spectrum is white at 97.8 nV/rtHz above a 1/f corner of 2.68 kHz
+(the model's fit to .noise, run spectrum). The fit holds within 0.1 % of
+.noise up to 10 kHz and within 2.4 % up to 100 kHz.
+
+.. figure:: figures/noise_spectrum.png
+   :width: 100%
+
+   Input-referred noise at tt from ngspice's .noise with the extracted
+   op-amp, and the model's white and flicker fit (milbridge/model_records.py,
+   run spectrum).
+
+8 Currents
+==========
+
+The current bench powers each block from its own ammeter, drives PD and CLK
+from kit buffers (sg13g2_buf_1), holds PD high for four CLK periods, then
+wakes the macro and averages the supply current over two whole periods with
+READY high. The sequencer is the routed netlist of
+section 9 with its fill cells. The table gives the currents (extracted
+op-amp, run CI).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 18 18
+   :widths: 46 18 18 18
 
-   * - Characteristic
+   * - Current
      - tt
      - slow
      - fast
-     - Limit
-     - View
-   * - Gain error from -10 mV to +10 mV (%)
-     - -0.14
-     - -0.12
-     - -0.26
-     - within 2
-     - extracted op-amp
-   * - VOUT error at +full scale, whole macro (%)
-     - -0.15
-     - -0.15
-     - -0.24
-     - within 2
-     - extracted op-amp
-   * - Excitation switch drop into 10 kohm (%)
-     - 2.93
-     - 2.95
-     - 2.83
-     - 5 or less
-     - extracted op-amp
-   * - Active current, READY high, bridge excluded (uA)
-     - 9.23
-     -
-     -
-     - 12 or less at tt
-     - extracted op-amp
-   * - Power-down current (nA)
-     -
-     -
-     - 138.8
-     - 200 or less at fast
-     - extracted op-amp
-   * - Phase margin, A1 loop (deg)
-     - 106.6
-     - 113.8
-     - 98.5
-     - 55 or more
-     - extracted op-amp
-   * - Phase margin, A2 loop with 2 pF (deg)
-     - 87.3
-     - 87.9
-     - 86.4
-     - 55 or more
-     - extracted op-amp
-   * - Reference start-up (us)
-     - 7.4
-     - 12.8
-     - 7.5
-     - 30 or less
-     - schematic
-   * - Reference restart after a knock or a brown-out (us)
-     - 2.28
-     - 1.90
-     - 0.88
-     - 30 or less
-     - schematic
-   * - Tail VSD, inputs at 0.57 V (mV)
-     -
-     - 207.6
-     -
-     - 100 or more
-     - extracted op-amp
-   * - Input-pair VSD less 4kT/q, inputs at 0.57 V (mV)
-     -
-     - 390.3
-     -
-     - 0 or more
-     - extracted op-amp
-   * - Input noise, 1 Hz to 1 kHz (uVrms)
-     - 13.65
-     -
-     -
-     - 15 or less (stretch)
-     - extracted op-amp
+   * - Active, READY high, bridge excluded (uA)
+     - 9.24
+     - 6.94
+     - 13.28
+   * - Power-down, total (nA)
+     - 3.80
+     - 0.42
+     - 158.5
+   * - of which the sequencer (nA)
+     - 2.22
+     - 0.16
+     - 115.7
+   * - of which the reference (nA)
+     - 0.92
+     - 0.22
+     - 6.05
+   * - of which the excitation switch (nA)
+     - 0.12
+     - 0.0006
+     - 9.06
+   * - of which the amplifier (nA)
+     - 0.54
+     - 0.04
+     - 27.7
 
-More figures of the same runs, read from the benches' print-outs:
+The specification holds the active current at tt (12 uA) and the power-down
+current at fast (200 nA). With PD high, EXC stays below 0.1 mV, VOUT within
+0.01 mV of VREF and no listed internal node more than 50 mV from its
+power-down rail at every corner.
 
-- Currents at fast: active 13.26 uA; in power-down 138.8 nA, of which the
-  sequencer 96.0 nA, the reference 6.0 nA, the excitation switch 9.1 nA and
-  the amplifier 27.7 nA (13.0 nA of it in the output op-amp). At tt the
-  power-down current is 3.5 nA. The current bench stops on an ngspice time
-  step at slow (design notes, section 5.8), so there is no slow figure and
-  the power-down rows pd_bridge, pd_clamp and pd_floating are listed as not
-  measured at slow.
-- With PD high, EXC stays below 0.1 mV, VOUT within 0.01 mV of VREF and no
-  listed internal node more than 50 mV from its power-down rail, at tt and
-  fast.
-- A1's in-place DC gain is 57.4, 58.9 and 52.2 dB at tt, slow and fast
-  (``signoff sim signoff/milbridge.toml loop --corner C``, extracted op-amp),
-  below the 62 dB that the plan budgets for the common-mode term; every
-  function row is met.
-
-The noise is from ngspice's .noise at tt. With the extracted op-amp it is
-13.648 uVrms; on the schematic (``signoff sim signoff/milbridge.toml noise
---corner tt --schematic``) it is 13.649 uVrms.
-
-8 Drawn core and area
-=====================
+9 Area
+======
 
 The op-amp core is drawn: the output op-amp with its 32-segment trim string
 and 5-level tap tree, a common-centroid input pair (four units a side in two
 rows, ABBA over BAAB, dummies at both ends, one n-well tied to the tail), the
 cascoded mirror, the second stage, Cc and Rz, the power-down switches and the
-trim gates. The script layout/opamp.py places the kit's SG13_dev PCells and
-draws its own wires; ``make layout`` writes the GDS and the picture below.
-signoff's DRC (the kit's KLayout deck) finds no error and its LVS matches the
-schematic (``signoff run signoff/opamp.toml`` in .ci/run). As a unity-gain
-follower into 2 pF, biased from the reference, the extracted op-amp has a
-phase margin of 75.5, 80.3 and 68.4 degrees at tt, slow and fast, against
-55 degrees (the same run).
+trim gates. layout/opamp.py places the kit's SG13_dev PCells and draws its
+own wires (``make layout``). signoff's DRC (the kit's KLayout deck) finds no
+error and its LVS matches the schematic (run CI core).
 
 .. figure:: figures/opamp_layout.png
    :width: 100%
 
-   The drawn op-amp core, from layout/opamp.py. Trim string and tap tree at
-   the bottom left, input pair above them, Cc at the right.
+   The drawn op-amp core, from layout/opamp.py (``make layout``). Trim
+   string and tap tree at the bottom left, input pair above them, Cc at the
+   right.
+
+The sequencer is placed and routed by the stock OpenROAD flow on
+sg13g2_stdcell (``make flow``, run in CI's build), with a 5 % derate on
+cells and nets, slow and fast Liberty corners and fill cells without decaps.
+The table gives the areas.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 60 20 20
 
    * - Block
      - Area (um2)
-   * - Op-amp core, drawn (opamp.area_um2, signoff run signoff/opamp.toml)
+     - Source
+   * - Op-amp core, drawn (opamp.area_um2)
      - 10474
-   * - Sequencer
-     - not given yet: it waits for the OpenROAD flow
+     - run CI core
+   * - Sequencer die, 87.36 um by 94.50 um (flow.die_area_um2)
+     - 8256
+     - run CI
+   * - Sequencer cells, 18 cells and 210 fill cells
+     - 259 and 2789
+     - run CI
+   * - Whole macro, estimate
+     - about 52000
+     - estimate
 
-Both op-amps of the macro are copies of this core. The macro's area is not
-given until the sequencer is routed.
+The whole macro is not drawn, so its area is an estimate. It counts the
+op-amp core twice, the sequencer's die, and the device area of the
+reference, the gain resistors and the excitation switch (about 5200 um2 from
+the schematics) times 4.3, the ratio of drawn area to device area of the
+op-amp core. Routing between the blocks is not counted.
+
+The routed sequencer has a worst setup slack of 30516 ns at slow and a worst
+hold slack of 0.126 ns at fast, with 5 % derate, and no routing violation
+(flow bench, run CI).
+
+10 Model
+========
+
+A Python model (milbridge/model.py) computes gain error, offset, noise and
+wake-up from figures that the model bench measures on transistors at the same
+corner, with the extracted op-amp: the in-place gains of A1 and A2, the
+resistor ratios, the common mode, the trim string's drop, the pair's gm/ID,
+the .noise spectrum, the reference's start-up, the op-amps' slew, and the
+crossover and phase margin of the gain-of-32 loop. The same bench then
+simulates the whole macro waking up. The table compares the two (run CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, model against transistors
+     - tt
+     - slow
+     - fast
+   * - Wake-up (us)
+     - 87.10 / 90.03
+     - 93.22 / 97.70
+     - 81.04 / 82.77
+   * - Wake-up error (%)
+     - -3.26
+     - -4.59
+     - -2.09
+   * - Gain error, -10 mV to +10 mV (%)
+     - -0.180 / -0.140
+     - -0.150 / -0.119
+     - -0.341 / -0.264
+   * - Offset step (mV)
+     - 0.669 / 0.657
+     - 0.529 / 0.528
+     - 0.896 / 0.869
+   * - Input noise, 1 Hz to 1 kHz (uVrms)
+     - 13.648 / 13.648
+     - 13.209 / 13.209
+     - 13.898 / 13.898
+   * - Untrimmed offset sigma, model only (mV)
+     - 0.87
+     - 0.93
+     - 0.74
+
+The model's wake-up is the reference's start-up or AMP_EN at the second CLK
+edge, whichever is later, plus the op-amps' slew to the final output and the
+settling of the gain-of-32 loop to 0.5 %. It falls 2 % to 5 % short of the
+transistors, because after AMP_EN the op-amps' outputs swing to about 1.0 V
+and back over about 5 us, where the slew term allows 0.6 us to 1.1 us. The
+model's untrimmed sigma counts only the pairs and the mirrors, so it is below
+the 1.08 mV of 100 mismatch samples.
+
+.. figure:: figures/gain_error.png
+   :width: 100%
+
+   Gain error against differential input at trim code 16 from the model at
+   41 inputs, with the transistor points at +-5 mV and +-10 mV, at tt, slow
+   and fast (milbridge/model_records.py, run linearity).
+
+Over full scale the model's gain error lies within -0.185 % to -0.175 % at tt,
+-0.153 % to -0.144 % at slow and -0.362 % to -0.317 % at fast, while the
+transistor points lie within -0.144 % to -0.135 %, -0.124 % to -0.114 % and
+-0.275 % to -0.249 % (run linearity). The model reads 0.03 to 0.08 points more
+negative, because A1's in-place gain is measured with VREF driven and is then
+set mostly by the current that Rb draws from A1's output.
+
+11 Sign-off status
+==================
+
+SIGNOFF_TEXT

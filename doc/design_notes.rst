@@ -120,6 +120,25 @@ in five straight segments. The follower margin is then 76.9 degrees at tt,
 (about 173 kohm) the zero falls below the crossover and fast drops to
 44.8 degrees.
 
+1.10 A1's in-place gain
+-----------------------
+
+The plan budgets 62 dB of in-place DC gain for A1, so that A1's common-mode
+term, (VCM - VREF) / A1 referred to the input, stays small in the function
+rows. The extracted op-amp gives 57.4 dB at tt, 58.9 dB at slow and 52.2 dB
+at fast (loop bench, a1_gain_db). Three changes raised it. The cascoded
+mirror (section 1.1) took the first stage from about 40 dB, the
+self-cascode load (section 1.2) was tried and dropped, and the larger pair
+with a 3 uA second stage (section 1.9) took A1 in place from 51.4 dB to
+57.4 dB at tt and from 47.3 dB to 52.2 dB at fast. A1's output drives Rb
+into A2's virtual ground, so its in-place gain is set mostly by that load
+current, and the model bench finds the two op-amps' DC input errors only
+1.3 uV apart at tt where the common-mode term alone would give 24 uV. Every
+function row is met (VOUT error -0.15 %, -0.15 % and -0.24 % against 2 %),
+so the budget is left unmet and listed in signoff/pending. A third gain stage
+or a cascoded second stage was not tried, because either adds a pole to a
+follower whose margin at fast is 68.4 degrees.
+
 2 Bias reference
 ================
 
@@ -235,6 +254,34 @@ dfflibmap gave one reset inverter per flip-flop, which opt_merge after it now
 shares. iopadmap left the outputs undriven unless the Liberty file was read
 with read_liberty -lib first.
 
+4.4 Place and route
+-------------------
+
+The sequencer is placed and routed by the stock ORFS flow (``make flow``,
+flow/run.sh) from the project's own Yosys netlist, so that the flow keeps
+the kit buffer at each output. Timing-driven placement still removed those
+buffers and left EXC_ONB a wire from PD. Each output's driver is now marked
+dont_touch before the floorplan. Instances marked that way are skipped by
+global_connect, so the hook connects VDD and VSS first.
+
+The stock power grid stops (PDN-0185) below a core of 53.6 um in either
+direction. The die is 87.36 um by 94.50 um around a core of 53.76 um by
+56.70 um, so the 100 um core of the plan was not needed.
+
+The flow's metrics give one worst slack over both corners, so the last step
+(flow/final.tcl) reports the setup and hold slack at each corner from the
+extracted parasitics. ORFS's final Verilog leaves out the fill cells, so the
+routed netlist is written with write_cdl -include_fillers against the kit's
+SPICE cells. That CDL escapes brackets and orders ports alphabetically, so
+flow/routed_spice.py renames and reorders them, and it adds the total
+capacitance of each routed net from the SPEF (0.31 fF to 4.9 fF) to VSS.
+The fill cells are empty subcircuits in the kit's SPICE library.
+
+The clock tree builder placed a root buffer, two leaf buffers and a dummy
+load for three flip-flops, which added about 20 nA of power-down leakage at
+fast (sequencer_cells bench, 96 nA before routing). With sg13g2_buf_1 as the
+only clock buffer the routed sequencer draws 115.6 nA at fast.
+
 5 Benches
 =========
 
@@ -325,9 +372,12 @@ ramp up over 50 us. That converges at tt, slow, fast and every crossing but
 slow_hv (ss, -20 C, 1.26 V), where it stops on a vanishing time step on
 node en or bias_en. A 2 ms transient with a 500 us ramp converged there in
 a deck that ran the AC analysis alone, but stopped in the same way in the
-bench, and at slow and slow_bcs too. So the follower's loop gain at slow_hv
-is not measured, and that crossing is listed in signoff/pending; its DC
-figures are. An operating point
+bench, and at slow and slow_bcs too. A copy of the bench with both enables
+driven by kit buffers (sg13g2_buf_1), as in section 5.7, failed its
+operating point there as well (``signoff sim ... follower --corner slow
+--at vdd=1.26`` on that copy). So the follower's loop gain at slow_hv is
+not measured after these four attempts, and that crossing is listed in
+signoff/pending; its DC figures are. An operating point
 run just before the AC analysis in the same way made the AC analysis start
 from a wrong one (a DC loop gain of -37 dB), so there is none. At tt and
 fast the
@@ -345,7 +395,11 @@ the bench runs at that crossing and at tt, slow and fast, with the same
 times (AMP_EN 60.94 us, READY 152.49 us after PD falls). It then stopped in
 the same way at slow_hot (ss, 85 C, 1.14 V), 230.9 us into the run on a
 falling CLK edge, where it had run without the loads with the same times.
-The cause is not found, and that crossing is listed in signoff/pending.
+The cause is not found. PD and CLK are now driven by kit buffers
+(sg13g2_buf_1) on their own supply, as logic on the sensor chip would drive
+them, and the 10 fF loads are gone. With the routed sequencer the bench then
+runs at all six crossings with AMP_EN at 60.94 us and READY at 152.49 us
+after PD falls (``CROSSING_BENCHES=sequencer_cells make crossings``).
 
 5.8 Time step on PD in the current bench
 -----------------------------------------
@@ -353,18 +407,37 @@ The cause is not found, and that crossing is listed in signoff/pending.
 With the reference's standing start-up and the extracted op-amp, the current
 bench at slow stopped with a time step of 1.25e-20 s on node pd at a
 falling CLK edge 169.85 us into the run, so the power-down rows pd_bridge,
-pd_clamp and pd_floating have no figure at slow (signoff run in .ci/run).
-They are met at tt and fast, and they were met at slow before these two
-changes. The stop is of the kind of sections 5.4 and 5.7, whose cause is not
-found, and the three rows at slow are listed in signoff/pending. The
-bench's run at tt took 23.7 minutes, so its time-out is raised to 60.
+pd_clamp and pd_floating had no figure at slow. Every run below is
+``signoff sim signoff/milbridge.toml current --corner slow`` on a copy of
+the bench, and every stop was on a CLK edge after PD fell.
 
-A copy of the bench with PD and CLK driven straight from their sources,
-without the 1 kohm resistors, ran at slow (`signoff sim
-signoff/milbridge.toml current --corner slow` on that copy): active current
-6.94 uA, power-down current 0.40 nA, EXC 2.3e-5 mV and VOUT -0.0002 mV from
-VREF with PD high, no floating node. That change is not yet in the bench,
-since it has not been run at tt and fast or in CI.
+==============================================  ==================
+Bench at slow                                   Result
+==============================================  ==================
+sources straight on PD and CLK, synthesised     ran
+sources straight on PD and CLK, routed          stopped at 185.1 us
+kit buffers on PD and CLK, synthesised          stopped at 368.2 us
+kit buffers, routed                             stopped at 291.9 us
+kit buffers, routed, rshunt = 1e12 ohm          stopped at 291.9 us
+kit buffers, routed, itl4 = 100                 stopped at 291.9 us
+kit buffers, routed, trap integration           stopped at 139.3 us
+kit buffers, routed, default trtol              ran
+==============================================  ==================
+
+Each change moved the stop to another edge, and a setting that ran at one
+corner stopped at another (kit buffers with the default trtol ran at slow
+and stopped at tt at 261.4 us). The bench is now a command bench,
+milbridge/current.py, in the way of the trim decks (section 5.3). It runs
+bench/current.sp with kit buffers on PD and CLK, as logic on the sensor chip
+would drive them, at trtol 1, and runs it again at trtol 7 if ngspice stops
+on a time step. Any other error fails the bench, and so does a run in which
+READY does not rise at the fifth CLK edge after PD falls, which is what a
+master latch that flips in one time step at the default trtol once did. The
+run ends a quarter period after the active window, between CLK edges, and
+the two averaged periods start and end a quarter period after a rising
+edge. The cause of the stops, like those of sections 5.3 and 5.4, is not
+found. One run takes about 18 minutes at tt, so the bench's time-out is 90
+minutes.
 
 6 Records outside CI
 ====================
@@ -428,12 +501,92 @@ system, function_typical (%)           -0.0994  -0.2490   -0.3692  -0.1071    -0
 system, function (%)                   -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2452   at least -2, at most 2
 system, wake_stretch (us)              95.99    97.46     83.83    83.84      86.06     92.62     at most 150
 system, sample_acquire (us)            16.50    14.81     9.476    10.80      12.41     9.948     at most 20
-sequencer_cells, crossing_amp_en (us)  60.94    no run    60.94    60.94      60.94     60.94     at least 45, at most 76
-sequencer_cells, crossing_ready (us)   152.5    no run    152.5    152.5      152.5     152.5     at least 137, at most 168
+sequencer_cells, crossing_amp_en (us)  60.94    60.94     60.94    60.94      60.94     60.94     at least 45, at most 76
+sequencer_cells, crossing_ready (us)   152.5    152.5     152.5    152.5      152.5     152.5     at least 137, at most 168
 =====================================  =======  ========  =======  =========  ========  ========  =========================
 
-Every figure that was measured meets its limit. Two runs give no figure,
-both listed in signoff/pending: the follower's AC analysis at slow_hv
-(section 5.6) and the sequencer bench at slow_hot (section 5.7). The
-sequencer bench ran at slow_hot before the 10 fF input loads were added,
-with AMP_EN at 60.94 us and READY at 152.49 us.
+Every figure that was measured meets its limit. One run gives no figure,
+the follower's AC analysis at slow_hv (section 5.6), which is listed in
+signoff/pending. The sequencer_cells row is from its last run, with kit
+buffers on PD and CLK and the routed sequencer (section 5.7).
+
+6.3 Model
+---------
+
+The model bench (``signoff sim signoff/milbridge.toml model --corner C``)
+measures every parameter of milbridge/model.py at the same corner, then
+simulates the whole macro waking up. Newton finds no in-place operating
+point at slow, and ngspice's transient fallback stopped on a time step
+there after 9.5 minutes. Each AC and noise deck therefore starts from
+.nodeset values taken from a block transient that starts powered down, each
+input level from its own segment of that transient. Without them the
+fallback found wrong operating points (gains near 0 dB).
+
+The gain error first applied the gain measured at -full scale over the
+whole swing, which gave -0.54 % at -full scale at fast. The input error is
+now integrated over the incremental gain, which gives -0.36 %.
+
+The model's wake-up is 2.1 % to 4.6 % short of the transistors'. After
+AMP_EN the op-amps' outputs swing to about 1.0 V and back over about 5 us,
+because the load mirror comes on ahead of the second stage, while the slew
+term allows 0.55 us to 1.05 us. The model's error at +full scale is larger
+than the whole macro's (-0.42 % against -0.15 % at tt, -0.71 % against
+-0.15 % at slow), since A1's in-place gain is read with VREF driven and is
+then set mostly by the current that Rb draws from OUT1 (section 1.10). An
+op-amp model split into an intrinsic gain and an output-current term would
+close the gap.
+
+``make linearity`` (4.1 minutes, three corners at once) gives the model's
+gain error at 41 inputs from -10 mV to +10 mV: -0.185 % to -0.175 % at tt,
+-0.153 % to -0.144 % at slow and -0.362 % to -0.317 % at fast, beside
+transistor points at +-5 mV and +-10 mV of -0.144 % to -0.135 %, -0.124 % to
+-0.114 % and -0.275 % to -0.249 %. ``make noise-spectrum`` (3.4 minutes)
+fits 97.77 nV/rtHz of white noise with a 2676 Hz flicker corner at tt. The
+fit is within 0.1 % of .noise up to 10 kHz and within 2.4 % up to 100 kHz.
+
+6.4 Planted faults
+------------------
+
+Four slips are planted as patches in tests/faults/, each applied by signoff
+to a copy of the project. The table lists them with the row that catches
+each.
+
+=========================  ==========================================  ====================
+Fault                      Slip                                        Row that fails
+=========================  ==========================================  ====================
+rd_one_unit_short          Rd string one unit short, gain 31           gain
+rs_half_bypassed           two of four R_S segments of the bias cell   offset_trimmed
+                           bypassed
+trim_taps_swapped          two trim taps swapped in the layout script  lvs (signoff/opamp.toml)
+ready_one_state_early      READY decoded from the state before its     logic_bench
+                           own
+=========================  ==========================================  ====================
+
+With rs_half_bypassed the op-amp's drain current at tt goes from 0.505 uA to
+1.054 uA, and the trim step on transistors from 0.657 mV to 1.142 mV, so 11
+of 20 mismatch samples end outside 0.5 mV after trim (-0.683 mV to
++0.698 mV; ``signoff sim signoff/milbridge.toml trim --corner tt`` on a
+patched copy). The fault moves the model as well. The table gives the model
+bench at tt before and after (``signoff sim signoff/milbridge.toml model
+--corner tt``, the second on a patched copy).
+
+=================================  =======  ===========
+Model bench at tt                  before   with fault
+=================================  =======  ===========
+reference start-up (us)            0.603    0.268
+gain-of-32 loop crossover (kHz)    31.8     55.4
+loop settling to 0.5 % (us)        25.4     14.2
+offset step, model (mV)            0.669    1.395
+wake-up, model (us)                87.10    75.50
+wake-up, transistors (us)          90.03    77.39
+wake_error_pct                     -3.26    -2.44
+=================================  =======  ===========
+
+The active-current row would see the same slip (about 14 uA at tt by hand
+calculation, not simulated), but its bench takes about 18 minutes at tt,
+against about 5 minutes for the 20 trim samples on eight cores, so the
+trimmed-offset row carries the fault.
+
+ready_one_state_early makes READY rise at the fourth CLK edge after PD falls
+in place of the fifth. The logic bench then counts 79 failures over 43
+wake-ups (``make -s logic`` on a patched copy).

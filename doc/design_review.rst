@@ -55,9 +55,12 @@ The first review found five faults.
      - serious
      - Sequencer kept small (three flip-flops, seven gates, four output
        buffers) with no decap cell. Its clock is held high by PD.
-     - current bench at fast with the synthesised kit-cell netlist:
-       i_pd_seq_na 96 against its 100 nA share. The routed netlist and the
-       flow's decap count wait for the flow bench, which is pending.
+     - The flow (``make flow``) places fill cells only, 210 of them with no
+       decap, on a core of 53.76 um by 56.70 um. The current bench at fast
+       with the routed netlist: i_pd_seq_na 115.7 against the 100 nA share,
+       i_pd_na 158.5 against 200 nA (``signoff sim signoff/milbridge.toml
+       current --corner fast``). The flow bench's rows flow_setup,
+       flow_hold and flow_route are met.
    * - DR4
      - Common-mode error in the function rows. At slow the switch's drop
        puts the bridge's common mode 61 mV below VREF, and A1 refers
@@ -67,8 +70,11 @@ The first review found five faults.
        function rows carry the common-mode term.
      - system bench at slow: vout_error_pct -0.26. The loop bench prints
        A1's in-place DC gain (a1_gain_db), 51.4 dB at tt and 47.3 dB at
-       fast, short of the 62 dB target although every function row is
-       met. The target stays open in signoff/pending.
+       fast in the first cut, and 57.4 dB and 52.2 dB with the resized,
+       extracted op-amp, short of the 62 dB target although every function
+       row is met. The model bench carries the common-mode term in its gain
+       error. The target stays open in signoff/pending after three
+       attempts (design notes, section 1.10).
    * - DR5
      - Supply ramp with PD low. PD is the sequencer's only reset, so READY
        can rise before VOUT has settled.

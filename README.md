@@ -35,58 +35,46 @@ ramp with PD low can raise READY before VOUT has settled.
 ## Results
 
 The table gives each figure with its corner and view. Every figure was printed
-by `signoff run signoff/milbridge.toml` in .ci/run, the trim figures over 20
-fixed-seed mismatch samples. The op-amp core is drawn (layout/opamp.py), and
-every bench that instantiates it simulates its extracted netlist (view
-"extracted op-amp"); the reference, the switch, the gain resistors and the
-sequencer's kit cells stay schematics. Corners are tt (1.2 V, 27 C), slow
+by `signoff run signoff/milbridge.toml` in .ci/run (run CI of the datasheet,
+section 1), the trim figures over 20 fixed-seed mismatch samples. The op-amp
+core is drawn (layout/opamp.py), and every bench that instantiates it
+simulates its extracted netlist (view "extracted"). The reference, the
+switch and the gain resistors stay schematics, and the sequencer is its
+routed netlist of kit cells with the capacitance of each routed net. The
+model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 (ss, 1.14 V, -20 C) and fast (ff, 1.26 V, 85 C).
 
 | Figure | Specification | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error, -10 mV to +10 mV | within 2 % | -0.14 % | -0.12 % | -0.26 % | extracted op-amp |
-| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 90.0 us | 97.7 us | 82.8 us | extracted op-amp |
-| READY after VOUT settled | 0 us or more | 62.5 us | 54.8 us | 69.7 us | extracted op-amp |
-| VOUT error at +full scale, whole macro | within 2 % | -0.15 % | -0.15 % | -0.24 % | extracted op-amp |
-| Acquisition of a discharged 2 pF sampler | 20 us or less | 12.8 us | 16.8 us | 9.4 us | extracted op-amp |
-| Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | extracted op-amp |
-| Active current, READY high | 12 uA or less at tt | 9.23 uA | not measured | 13.26 uA | extracted op-amp |
-| Power-down current | 200 nA or less at fast | 3.5 nA | not measured | 138.8 nA | extracted op-amp |
-| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted op-amp |
-| Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted op-amp |
-| Phase margin, A1 loop | 55 deg or more | 106.6 deg | 113.8 deg | 98.5 deg | extracted op-amp |
-| Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted op-amp |
+| Gain error, -10 mV to +10 mV | within 2 % | -0.14 % | -0.12 % | -0.26 % | extracted |
+| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 90.0 us | 97.7 us | 82.8 us | extracted |
+| Wake-up from the model | within 15 % of the transistors | -3.26 % | -4.59 % | -2.09 % | model |
+| READY after VOUT settled | 0 us or more | 62.5 us | 54.8 us | 69.7 us | extracted |
+| VOUT error at +full scale, whole macro | within 2 % | -0.15 % | -0.15 % | -0.24 % | extracted |
+| Acquisition of a discharged 2 pF sampler | 20 us or less | 12.8 us | 16.8 us | 9.4 us | extracted |
+| Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | extracted |
+| Active current, READY high | 12 uA or less at tt | 9.24 uA | 6.94 uA | 13.28 uA | extracted |
+| Power-down current | 200 nA or less at fast | 3.80 nA | 0.42 nA | 158.5 nA | extracted |
+| Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted |
+| Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted |
+| Phase margin, A1 loop | 55 deg or more | 106.6 deg | 113.8 deg | 98.5 deg | extracted |
+| Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
+| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 75.5 deg | 80.3 deg | 68.4 deg | extracted (signoff/opamp.toml) |
 | Reference start-up | 30 us or less | 7.4 us | 12.8 us | 7.5 us | schematic |
-| Reference restart after a knock or a brown-out | 30 us or less (project row) | 2.28 us | 1.90 us | 0.88 us | schematic |
-| Offset after trim, 20 samples | within 0.5 mV | -0.345 to +0.292 mV | | | extracted op-amp |
-| Untrimmed offset sigma, 20 samples | reported | 0.79 mV | | | extracted op-amp |
-| Trim span, codes 0 to 31 | reported | 20.36 mV | | | extracted op-amp |
-| Trimmed drift, -20 C to 85 C, 20 samples | reported | -4.7 to +6.7 uV/C | | | extracted op-amp |
-| Input noise, 1 Hz to 1 kHz | 15 uVrms or less (stretch) | 13.65 uVrms | | | extracted op-amp |
-| Sequencer testbench failures | 0 | 0 | | | RTL |
+| Offset after trim, 20 samples | within 0.5 mV | -0.345 to +0.292 mV | | | extracted |
+| Untrimmed offset sigma, 20 samples | reported | 0.79 mV | | | extracted |
+| Trimmed drift, -20 C to 85 C, 20 samples | reported | -4.7 to +6.7 uV/C | | | extracted |
+| Input noise, 1 Hz to 1 kHz, .noise | 15 uVrms or less (stretch) | 13.65 uVrms | | | extracted |
+| Sequencer setup slack at slow, hold slack at fast, 5 % derate | 0 ns or more | | 30516 ns | 0.126 ns | routed |
+| Sequencer routing violations | none | 0 | | | routed |
+| Sequencer testbench failures | none | 0 | | | RTL |
+| Area of the drawn op-amp core | reported | 10474 um2 | | | drawn (signoff/opamp.toml) |
+| Area of the routed sequencer's die | reported | 8256 um2 | | | routed |
 
-The current bench at slow stops on an ngspice time step (design notes,
-section 5.8), so the currents and the power-down rows have no slow figure.
-The same noise figure from the schematic (`signoff sim ... noise --schematic`)
-is 13.65 uVrms. Over 100 mismatch samples (`make mismatch`, outside CI) the
-trimmed offset lies within -0.345 to +0.350 mV and the untrimmed sigma is
-1.08 mV.
-
-The drawn op-amp core has its own configuration, signoff/opamp.toml: DRC
-with the kit's deck and LVS against spice/opamp.spice, the follower row
-(phase margin as a unity-gain follower into 2 pF, biased from the reference,
-on the extracted netlist) and the core's area, opamp.area_um2 = 10474 um2
-(`signoff run signoff/opamp.toml` in .ci/run).
-
-| Figure | Specification | tt | slow | fast | View |
-|---|---|---|---|---|---|
-| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 75.5 deg | 80.3 deg | 68.4 deg | extracted op-amp |
-
-The last line of `signoff run` is SIGNOFF OPEN while any row is listed in
-signoff/pending, which names every row not met and every part not built yet
-(the Python model, the sequencer's OpenROAD flow and two planted faults),
-and the power-down rows at slow, where the current bench stops on an ngspice
-time step (design notes, section 5.8).
+The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
+trim, the noise spectrum, the currents by block, the area and the plots.
+The last line of `signoff run` is SIGNOFF OPEN while a row is listed in
+signoff/pending, which names every row not met with its reason.
 
 ## Use
 
@@ -96,16 +84,30 @@ ideal value:
 
     make wake
 
-The tests, which .ci/run calls on a clean clone, build the gm/ID tables and
-the sequencer from source, run pytest, run `signoff run` on each configuration
-in signoff/ and print signoff/pending:
+The tests, which .ci/run calls on a clean clone, build the gm/ID tables, the
+sequencer and its place and route from source, run pytest, run `signoff run`
+on each configuration in signoff/ and print signoff/pending:
 
     make check
 
+The sequencer goes through the stock ORFS flow in $FLOW_HOME by one script
+(flow/run.sh, about 40 s, outputs in build/flow/), which `make build` runs:
+
+    make flow
+
+Records too long for CI are make targets whose results the design notes
+keep: `make mismatch` (the trim over 100 mismatch samples), `make crossings`
+(each block's shortest bench at the crossings of the ranges),
+`make linearity` (the model's gain error at 41 inputs per corner) and
+`make noise-spectrum` (the input-noise spectrum from 0.1 Hz to 100 kHz).
+The datasheet's plots are made from their own simulations by
+`make figures` (`make -j 2 figures` takes about 6 minutes).
+
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog, Yosys, KLayout (which runs the
-layout script), Python 3 with numpy and pytest, the IHP SG13G2 kit under
+The project needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts in FLOW_HOME, KLayout (which runs the layout script),
+Python 3 with numpy, pytest and matplotlib, the IHP SG13G2 kit under
 PDK_ROOT, and signoff, the project's sign-off command. Only a last line of
 SIGNOFF PASS from signoff is signed off.
 
@@ -118,11 +120,12 @@ The sources are laid out as follows.
 | spice/ | bias, opamp, exc_switch, inamp and milbridge subcircuits, with the scripts that type out the regular parts (opamp_trim.py, inamp_gain.py) |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | bench/ | ngspice decks, one per bench |
-| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py) |
+| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
 | layout/ | opamp.py, the KLayout script that draws the op-amp core from the kit's PCells (make layout) |
-| flow/ | Yosys script and the gate-level-to-SPICE converter for the sequencer |
+| flow/ | the sequencer's Yosys script, ORFS configuration, SDC, hooks and run script, and the converter of the routed netlist to SPICE (routed_spice.py) |
 | signoff/ | the configurations (milbridge.toml for the macro, opamp.toml for the drawn core), the copy of the locked rows, and the pending list |
 | crossings/ | the configuration that adds the passive crossings for make crossings, outside CI |
+| figures/ | the configuration that adds the 32-code trim bench for make figures, outside CI |
 | mk/ | make fragments and the crossings script |
-| tests/ | pytest cases |
+| tests/ | pytest cases, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | datasheet, design notes and design review |

@@ -464,9 +464,10 @@ At tt the spectrum is white at 97.8 nV/rtHz above a 1/f corner of 2.68 kHz
 The current bench powers each block from its own ammeter, drives PD and CLK
 from kit buffers (sg13g2_buf_1), holds PD high for four CLK periods, then
 wakes the macro and averages the supply current over two whole periods with
-READY high. The sequencer is the routed netlist of
-section 9 with its fill cells. The table gives the currents (extracted
-op-amp, run CI).
+READY high. The sequencer is the routed netlist of section 9 with its fill
+cells. At slow the figures come from the bench's second run, at trtol 7,
+after the first stopped on an ngspice time step (design notes, section 5.8).
+The table gives the currents (extracted op-amp, run CI).
 
 .. list-table::
    :header-rows: 1
@@ -628,4 +629,44 @@ set mostly by the current that Rb draws from A1's output.
 11 Sign-off status
 ==================
 
-SIGNOFF_TEXT
+CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
+line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
+on commit 35a0a72 (66 minutes, exit 0) were:
+
+::
+
+   SIGNOFF PASS milbridge: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
+
+Every row of the specification and of the project was met (spec 28 of 28
+items in signoff/milbridge.toml, 2 of 2 in signoff/opamp.toml), and every
+planted fault was caught. signoff/pending, which CI prints, still holds the
+project's own items below, each with its reason. None of them is a row that
+signoff judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - Reason
+   * - a1_gain
+     - A1's in-place DC gain is 57.4 dB at tt, 58.9 dB at slow and 52.2 dB
+       at fast, below the 62 dB that the plan budgets for the common-mode
+       term. Every function row is met. Three recorded attempts did not
+       reach the budget, so it stays open as out of reach.
+   * - crossing_follower_slow_hv
+     - At ss, -20 C and 1.26 V (a crossing outside CI) the follower bench's
+       AC operating point fails in ngspice after four recorded attempts, so
+       the follower's phase margin there is not measured. It is 80.3
+       degrees at slow.
+   * - kit_rules
+     - Not written, by decision. signoff's DRC runs the kit's own deck,
+       which holds LU.b and the wide-metal spacing rules, and the project
+       writes no second copy of a check that signoff makes.
+
+Four planted faults are run by CI, each a patch to a copy of the project
+that a met row must catch: the Rd string one unit short (gain row), two of
+the four R_S segments of the reference bypassed (trimmed-offset row), two
+trim taps swapped in the layout script (LVS of the drawn core) and READY one
+state early in the sequencer (logic bench).

@@ -437,7 +437,10 @@ run ends a quarter period after the active window, between CLK edges, and
 the two averaged periods start and end a quarter period after a rising
 edge. The cause of the stops, like those of sections 5.3 and 5.4, is not
 found. One run takes about 18 minutes at tt, so the bench's time-out is 90
-minutes.
+minutes. In .ci/run on commit 35a0a72 the run at slow stopped at trtol 1 and
+ran at trtol 7, and tt and fast ran at trtol 1. The whole .ci/run took 66
+minutes, against the 30 minutes aimed at, mostly for the two runs at slow
+(spec 42 minutes) and the halved-R_S fault (17 minutes).
 
 6 Records outside CI
 ====================
@@ -583,9 +586,10 @@ wake_error_pct                     -3.26    -2.44
 =================================  =======  ===========
 
 The active-current row would see the same slip (about 14 uA at tt by hand
-calculation, not simulated), but its bench takes about 18 minutes at tt,
-against about 5 minutes for the 20 trim samples on eight cores, so the
-trimmed-offset row carries the fault.
+calculation, not simulated). The trimmed-offset row carries the fault
+because it sees the slip through the trim step, which the model computes
+too. In .ci/run its 20 patched samples took 17 minutes, about as long as
+one current run at tt.
 
 ready_one_state_early makes READY rise at the fourth CLK edge after PD falls
 in place of the fifth. The logic bench then counts 79 failures over 43

@@ -73,8 +73,13 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-The last line of `signoff run` is SIGNOFF OPEN while a row is listed in
-signoff/pending, which names every row not met with its reason.
+On commit 35a0a72, .ci/run on a clean clone ended both runs with SIGNOFF
+PASS (signoff/milbridge.toml: spec 28 of 28 items, the three planted faults
+caught; signoff/opamp.toml: DRC, LVS, extraction, the follower row and the
+planted layout fault). signoff/pending, which CI prints, names what stays
+open with its reason: A1's in-place gain against the plan's budget, the
+follower's margin at one crossing outside CI, and the kit-rule script not
+written by decision.
 
 ## Use
 

@@ -16,8 +16,58 @@ spec.loader.exec_module(routed_spice)
 NetlistError = routed_spice.NetlistError
 
 CDL = (CASES / "routed_tiny.cdl").read_text()
-SPEF = (CASES / "routed_tiny.spef").read_text()
 LIBRARY = (CASES / "routed_cells.spice").read_text()
+
+# A parasitics file of a tiny routed block, typed in here, since the project
+# commits no extraction output.
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "tiny"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 reset_b
+*2 state\[0\]
+*3 clk
+*4 pd
+*5 q
+*6 y
+*7 _1_
+
+*PORTS
+clk I
+pd I
+q O
+y O
+
+*D_NET *1 0.00125
+*CONN
+*I *7:Y O
+*CAP
+1 *1:1 0.00125
+*RES
+*END
+
+*D_NET *2 0.0032
+*END
+
+*D_NET *3 0.0021
+*END
+
+*D_NET *4 0.0045
+*END
+
+*D_NET q 0.0004
+*END
+
+*D_NET *6 0.0018
+*END
+"""
 
 PORTS = ["vdd", "vss", "pd", "clk", "q", "y"]
 
@@ -72,10 +122,16 @@ def test_capacitance_units():
     assert "Cwire_pd pd vss 0.0045f" in convert(spef=femto)
 
 
+def write_spef(folder):
+    path = folder / "tiny.spef"
+    path.write_text(SPEF)
+    return path
+
+
 def test_command_line(tmp_path):
     output = tmp_path / "tiny.spice"
     status = routed_spice.main([str(CASES / "routed_tiny.cdl"),
-                                "--spef", str(CASES / "routed_tiny.spef"),
+                                "--spef", str(write_spef(tmp_path)),
                                 "--library", str(CASES / "routed_cells.spice"),
                                 "--ports", " ".join(PORTS), "-o", str(output)])
     assert status == 0
@@ -90,7 +146,7 @@ def test_failure_on_the_command_line(tmp_path, capsys):
     (tmp_path / "bad.cdl").write_text(CDL.replace("sg13g2_buf_1", "sg13g2_buf_9"))
     output = tmp_path / "tiny.spice"
     status = routed_spice.main([str(tmp_path / "bad.cdl"),
-                                "--spef", str(CASES / "routed_tiny.spef"),
+                                "--spef", str(write_spef(tmp_path)),
                                 "--library", str(CASES / "routed_cells.spice"),
                                 "--ports", " ".join(PORTS), "-o", str(output)])
     assert status == 1

@@ -14,6 +14,8 @@ import subprocess
 
 import numpy
 
+from milbridge import measure
+
 
 class ResultError(Exception):
     """A figure or waveform is missing, garbled or out of order."""
@@ -93,19 +95,10 @@ def read_wrdata(path, count):
 
 def crossing(time, values, level, edge):
     """Time of the first rising or falling crossing of level, interpolated."""
-    if edge not in ("rise", "fall"):
-        raise ResultError(f"edge must be rise or fall, not {edge!r}")
-    above = numpy.asarray(values) > level
-    if edge == "rise":
-        found = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        found = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    if not len(found):
-        raise ResultError(f"the waveform has no {edge} through {level:g}")
-    index = found[0]
-    start, stop = values[index], values[index + 1]
-    share = (level - start) / (stop - start)
-    return time[index] + share * (time[index + 1] - time[index])
+    try:
+        return measure.crossing(time, values, level, edge)
+    except measure.MeasureError as error:
+        raise ResultError(str(error)) from None
 
 
 # ---------------------------------------------------------------- runs

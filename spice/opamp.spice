@@ -2,7 +2,7 @@
 * opamp.spice  two-stage Miller op-amp with offset trim
 * ---------------------------------------------------------------------------
 
-.subckt opamp vdd vss inp inn out ibias en t4 t3 t2 t1 t0
+.subckt opamp vdd vss inp inn out ibias en t4 t3 t2 t1 t0 tail
 
 * ---------------------------------------------------------------------------
 * enable and trim gates
@@ -19,8 +19,10 @@ Xenn        enb      en       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng
 * tg = t and en, tb = not t and en. The NOR gates share one PMOS header on
 * ENB, so that power-down leaves one leaking device instead of ten. A long
 * header left VDDT so weakly driven during a supply ramp at slow that the
-* simulation stopped, so it is minimum length.
+* simulation stopped, so it is minimum length. With the header off, VDDT
+* is pulled to VSS, because leakage alone left it at 0.14 V to 0.18 V.
 Xgate_head  vddt     enb      vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xgate_pull  vddt     enb      vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * bit 4
 Xt4p        tn4      t4       vdd      vdd      sg13_lv_pmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xt4n        tn4      t4       vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -48,8 +48,10 @@ def gates():
              "* tg = t and en, tb = not t and en. The NOR gates share one PMOS header on",
              "* ENB, so that power-down leaves one leaking device instead of ten. A long",
              "* header left VDDT so weakly driven during a supply ramp at slow that the",
-             "* simulation stopped, so it is minimum length.",
-             device("Xgate_head", "vddt", "enb", "vdd", "vdd", "pmos")]
+             "* simulation stopped, so it is minimum length. With the header off, VDDT",
+             "* is pulled to VSS, because leakage alone left it at 0.14 V to 0.18 V.",
+             device("Xgate_head", "vddt", "enb", "vdd", "vdd", "pmos"),
+             device("Xgate_pull", "vddt", "enb", "vss", "vss", "nmos")]
     for bit in range(BITS - 1, -1, -1):
         t, tn, tg, tb = f"t{bit}", f"tn{bit}", f"tg{bit}", f"tb{bit}"
         lines += [f"* bit {bit}",

@@ -56,14 +56,16 @@ xrin    src    inp    0      rppd w=1u l=38u
 * ---------------------------------------------------------------------------
 * follower into 2 pF
 * ---------------------------------------------------------------------------
-x1      vdda 0 inp inn1 out1 ibias1 en t4 t3 t2 t1 t0 opamp
+x1      vdda 0 inp inn1 out1 ibias1 en t4 t3 t2 t1 t0 tail1 opamp
+xwell1  tail1  0      ddnwpsub ab=3504.1p pb=238.6u
 vinj1   inn1   out1   dc 0 ac 1
 xcl1    out1   0      cap_cmim w=36.5u l=36.5u
 
 * ---------------------------------------------------------------------------
 * follower with the load of the first op-amp in the amplifier
 * ---------------------------------------------------------------------------
-x2      vddb 0 inp inn2 out2 ibias2 en t4 t3 t2 t1 t0 opamp
+x2      vddb 0 inp inn2 out2 ibias2 en t4 t3 t2 t1 t0 tail2 opamp
+xwell2  tail2  0      ddnwpsub ab=3504.1p pb=238.6u
 vinj2   inn2   out2   dc 0 ac 1
 xrl2    out2   ref    0      rppd w=0.5u l=196u
 cl2     out2   0      0.3p
@@ -71,7 +73,8 @@ cl2     out2   0      0.3p
 * ---------------------------------------------------------------------------
 * follower with the load of the second op-amp in the amplifier
 * ---------------------------------------------------------------------------
-x3      vddc 0 inp inn3 out3 ibias3 en t4 t3 t2 t1 t0 opamp
+x3      vddc 0 inp inn3 out3 ibias3 en t4 t3 t2 t1 t0 tail3 opamp
+xwell3  tail3  0      ddnwpsub ab=3504.1p pb=238.6u
 vinj3   inn3   out3   dc 0 ac 1
 xrl3    out3   ref    0      rppd w=0.5u l=6290u
 xcl3    out3   0      cap_cmim w=36.5u l=36.5u
@@ -85,7 +88,7 @@ xcl3    out3   0      cap_cmim w=36.5u l=36.5u
 .control
 set filetype=ascii
 save v(out1) v(inn1) v(out2) v(inn2) v(out3) v(inn3) v(inp) i(vdda)
-+ v(vdda) v(x1.tailm) v(x1.tail) v(x1.tap0) v(x1.tap32) v(x1.dinn) v(x1.n1)
++ v(vdda) v(x1.tailm) v(tail1) v(x1.tap0) v(x1.tap32) v(x1.dinn) v(x1.n1)
 
 * power-down, code 16
 op

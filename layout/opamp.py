@@ -326,6 +326,10 @@ TAP0_X = tap_x(0)
 TAP32_X = tap_x(SEGMENTS)
 TAIL_BAR = 2.2
 
+# The pair's well sits on the tail. Magic extracts no well junction, so each
+# instance of the op-amp gets the kit's well diode of this box beside it.
+TAIL_WELL = (-2.0, 5.2, 65.0, PAIR_Y + PAIR_ROW_PITCH + 10.0 + TAIL_BAR + 0.8)
+
 
 def draw_pair(d, root, taps):
     unit_width = 7.44
@@ -501,7 +505,7 @@ def draw_logic(d):
     en = (x + 0.08, y0 + INPUT_TRACK)
 
     x = LOGIC_X + LOGIC_PITCH
-    logic_column(d, x, False, True, ENB_TRACK)
+    logic_column(d, x, True, True, ENB_TRACK)
     pmos_source(d, x, "vdd")
     d.via(x + 0.08, y0 + ENB_TRACK, "Metal1", "Metal2")
     d.landing("Metal1", x + 0.08, y0 + ENB_TRACK)
@@ -1035,9 +1039,14 @@ def main(gds, png):
     logic = {"en": en, "enb": enb, "vdd": (LOGIC_X, LOGIC_Y + WELL_BAR + 0.5),
              "vss": (LOGIC_X + 40.0, LOGIC_Y + 0.5)}
     draw_links(d, pair, logic, mirrors, load, passives)
-    d.box("NWell", -2.0, 5.2, 65.0, PAIR_Y + PAIR_ROW_PITCH + 10.0 + TAIL_BAR + 0.8)
+    d.box("NWell", *TAIL_WELL)
     d.label("Metal1", "vss", -4.0, RING_BOTTOM + 0.5)
+    d.label("Metal1", "tail", *pair["tail"])
     d.label("Metal2", "en", en[0], en[1])
+
+    left, bottom, right, top = TAIL_WELL
+    print(f"tail well: area {(right - left) * (top - bottom):.1f} um2, "
+          f"perimeter {2 * (right - left + top - bottom):.1f} um")
 
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     d.layout.write(gds)

@@ -7,8 +7,13 @@
 
 * ---------------------------------------------------------------- op-amps
 * A1 runs at a noise gain of 32/31, strapped to the centre code 10000
-xa1 vdd vss inn fb1 out1 ibn1 amp_en vdd vss vss vss vss opamp
-xa2 vdd vss inp fb2 vout ibn2 amp_en t4 t3 t2 t1 t0 opamp
+xa1 vdd vss inn fb1 out1 ibn1 amp_en vdd vss vss vss vss tail1 opamp
+xa2 vdd vss inp fb2 vout ibn2 amp_en t4 t3 t2 t1 t0 tail2 opamp
+
+* well junction of each pair, which the extraction leaves out
+* the drawn well, 67.0 um by 52.3 um: 3504.1 um2, 238.6 um around
+xwell1 tail1 vss ddnwpsub ab=3504.1p pb=238.6u
+xwell2 tail2 vss ddnwpsub ab=3504.1p pb=238.6u
 
 * ---------------------------------------------------------------- gain network
 * Ra, Rb: units of R_A = 40 kohm, 76.65 um x 0.5 um of rppd (260 ohm/sq, 70 ohm heads)

@@ -1,12 +1,17 @@
 # ---------------------------------------------------------------------------
-# current.py  current bench, run again after a time-step stop
+# current.py  power-down and active current of the macro
 # ---------------------------------------------------------------------------
-"""Runs bench/current.sp as a command bench.
+"""The current bench: three short transistor runs and their sums.
 
-ngspice can stop on a vanishing time step at a CLK edge of the kit-cell
-sequencer. A stopped run gives no figure, so the deck is then run again with
-the next integration setting, which moves the time points. A run that ends
-in any other error, or whose deck reports one, fails the bench at once.
+The power-down figures come from one run of the whole macro held in
+power-down (bench/current_pd.sp), with the routed sequencer's kit cells and
+CLK running. Every node of the macro is taken from the netlists and checked
+against the rails in that run's operating point. The active current is the
+sum of two runs: the reference, amplifier and switch awake at zero input
+(bench/current_on.sp), and the sequencer's kit cells waking and then
+switching at 32.768 kHz in the ready state (bench/sequencer_cells.sp),
+where AMP_EN and READY must each come within a quarter CLK period of their
+edges.
 """
 
 import os
@@ -15,34 +20,46 @@ import re
 import subprocess
 import sys
 
+from milbridge import measure, nodes
 from milbridge.gmid import spiceinit_text
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECK = ROOT / "bench" / "current.sp"
+DECKS = {
+    "pd": ROOT / "bench" / "current_pd.sp",
+    "on": ROOT / "bench" / "current_on.sp",
+    "sequencer": ROOT / "bench" / "sequencer_cells.sp",
+}
 CELLS = ("bias", "opamp", "exc_switch")
-FIGURES = ("i_pd_na", "i_active_ua", "exc_pd_mv", "vout_pd_mv", "floating_nodes")
+FIGURES = {
+    "pd": ("i_pd_na", "i_pd_seq_na", "i_pd_bias_na", "i_pd_exc_na", "i_pd_amp_na",
+           "i_pd_opamp_na", "exc_pd_mv", "vout_pd_mv"),
+    "on": ("i_active_bias_ua", "i_active_amp_ua"),
+    "sequencer": ("t_amp_en_us", "t_ready_us", "i_active_na"),
+}
 
-# Each setting is a line of the deck and its replacement, None for the deck
-# as written.
-TRTOL = ".option trtol=1"
-SETTINGS = (
-    ("trtol 1", None),
-    ("trtol 7", (TRTOL, ".option trtol=7")),
-)
+# the macro's instance in bench/current_pd.sp and its states
+MACRO = "xdut"
+STATES = "pd_states.raw"
+BAND = 0.05
+
+# AMP_EN at the second rising CLK edge after PD falls, READY at the fifth
+EDGES = {"t_amp_en_us": 2, "t_ready_us": 5}
 
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/spice/(\w+)\.spice\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-STOP = re.compile(r"(?i)timestep too small")
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|no convergence|could not be simulated")
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|no convergence|could not be simulated|"
+                   r"timestep too small|simulation\(s\) aborted|failed!")
+NUMBER = r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumk])?"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class CurrentError(Exception):
     pass
 
 
-# ---------------------------------------------------------------- deck
+# ---------------------------------------------------------------- decks
 
-def command_deck(text, header, netlist, root, pdk_root, setting=None):
+def command_deck(text, header, netlist, root, pdk_root):
     """The deck with signoff's header and cells in place of its own cells."""
     lines = text.splitlines()
     if not lines or lines[0].lstrip().startswith((".", "*")):
@@ -53,25 +70,13 @@ def command_deck(text, header, netlist, root, pdk_root, setting=None):
         if match and match.group(1) in CELLS:
             continue
         body.append(line.replace("$PDK_ROOT", str(pdk_root)).replace("$ROOT", str(root)))
-    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-    if setting is not None:
-        old, new = setting
-        if deck.count(old) != 1:
-            raise CurrentError(f"the deck does not hold '{old}' exactly once")
-        deck = deck.replace(old, new)
-    return deck
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-# ---------------------------------------------------------------- output
-
-def stopped_on_step(text):
-    return STOP.search(text) is not None
-
-
-def read_figures(text, names=FIGURES):
-    """Every name = number line of a run; a missing or repeated figure fails."""
+def read_figures(text, names):
+    """Every name = number line of a run; an error, a failed measure or a missing figure fails."""
     if ERROR.search(text):
-        raise CurrentError("the run reported an error")
+        raise CurrentError("the run reported an error or a failed measure")
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -84,24 +89,77 @@ def read_figures(text, names=FIGURES):
     missing = [name for name in names if name not in values]
     if missing:
         raise CurrentError(f"not printed: {', '.join(missing)}")
-    return values
+    return {name: values[name] for name in names}
 
 
-def measure(simulate, deck_for, settings=SETTINGS):
-    """Figures of the first run that does not stop on a time step."""
-    for label, setting in settings:
-        text = simulate(label, deck_for(setting))
-        if stopped_on_step(text):
-            print(f"current: the run with {label} stopped on a time step", file=sys.stderr)
-            continue
-        return label, read_figures(text)
-    raise CurrentError("every run stopped on a time step")
+# ---------------------------------------------------------------- sequencer edges
+
+def spice_number(text):
+    match = re.fullmatch(NUMBER, text.strip().lower())
+    if not match:
+        raise CurrentError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def clock_timing(deck):
+    """CLK period and PD's delay after a rising CLK edge, as the sequencer deck drives them."""
+    clock = re.search(r"(?m)^\.param\s+tclk\s*=\s*\{\s*1\s*/\s*(\S+?)\s*\}", deck)
+    phase = re.search(r"(?m)^\.param\s+tpd_fall\s*=\s*\{\s*tclk0\s*\+\s*\d+\s*\*\s*tclk"
+                      r"\s*\+\s*(\S+?)\s*\}", deck)
+    if not clock or not phase:
+        raise CurrentError("the sequencer deck's CLK period or PD phase is not where the bench reads it")
+    return 1 / spice_number(clock.group(1)), spice_number(phase.group(1))
+
+
+def edge_errors(values, period, phase):
+    """Each enable's time from its CLK edge, in periods; over a quarter fails."""
+    errors = {}
+    for name, edge in EDGES.items():
+        expected = edge * period - phase
+        error = (values[name] * 1e-6 - expected) / period
+        if abs(error) > 0.25:
+            raise CurrentError(f"{name} is {values[name]:.3f} us, more than a quarter period "
+                               f"from the CLK edge at {expected * 1e6:.3f} us")
+        errors[name] = error
+    return errors
+
+
+# ---------------------------------------------------------------- power-down states
+
+def floating_nodes(deck, voltages, pdk_root, band=BAND):
+    """Nodes more than band from VSS, VDD and VREF, in the macro and in its kit cells.
+
+    The macro's nodes are those of its own netlists: the analog cells, the
+    levels above and every routed net of the sequencer. Nodes inside a kit
+    cell, like those inside a kit device, are the kit's, and are returned
+    apart. Returns both lists and the counts checked.
+    """
+    found, origins = nodes.read_netlists([deck])
+    kit = pathlib.Path(pdk_root).resolve()
+    cells = frozenset(name for name, path in origins.items() if kit in path.resolve().parents)
+    nets, subcircuit = nodes.top_instance(pathlib.Path(deck).read_text(), MACRO)
+    own = nodes.macro_nodes(found, subcircuit, MACRO, nets, leaves=cells)
+    inside = sorted(set(nodes.macro_nodes(found, subcircuit, MACRO, nets)) - set(own))
+    rails = [0.0]
+    for rail in ("v(vdd)", "v(vref)"):
+        if rail not in voltages:
+            raise CurrentError(f"{rail} is not in the power-down states")
+        rails.append(voltages[rail])
+    return (nodes.floating(voltages, own, rails, band), len(own),
+            nodes.floating(voltages, inside, rails, band), len(inside))
+
+
+def states(path):
+    names, table = measure.read_raw(path)
+    if table.shape[0] != 1:
+        raise CurrentError(f"{path.name} holds {table.shape[0]} points, not one operating point")
+    return dict(zip(names, table[0]))
 
 
 # ---------------------------------------------------------------- bench
 
 class Bench:
-    """Runs the deck in the folder and at the corner that signoff gives."""
+    """Runs the decks in the folder and at the corner that signoff gives."""
 
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
@@ -112,32 +170,53 @@ class Bench:
             self.pdk_root = environ["PDK_ROOT"]
         except KeyError as error:
             raise CurrentError(f"{error.args[0]} is not set; run this bench under signoff") from error
-        self.text = DECK.read_text()
 
-    def deck(self, setting):
-        return command_deck(self.text, self.header, self.netlist, ROOT, self.pdk_root, setting)
-
-    def simulate(self, label, deck):
-        name = "current_" + label.replace(" ", "_")
+    def run(self, name):
+        deck = command_deck(DECKS[name].read_text(), self.header, self.netlist, ROOT, self.pdk_root)
         (self.folder / ".spiceinit").write_text(spiceinit_text(self.pdk_root))
-        (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True, timeout=3600)
+        (self.folder / f"current_{name}.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", f"current_{name}.sp"], cwd=self.folder,
+                                capture_output=True, text=True, timeout=900)
         text = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if result.returncode != 0 and not stopped_on_step(text):
-            raise CurrentError(f"ngspice exited {result.returncode} on {name}.sp")
-        return text
+        (self.folder / f"current_{name}.log").write_text(text)
+        if result.returncode != 0:
+            raise CurrentError(f"ngspice exited {result.returncode} on current_{name}.sp")
+        return read_figures(text, FIGURES[name])
+
+
+def figures(bench):
+    values = {}
+    values.update(bench.run("pd"))
+    away, checked, cell_away, cell_checked = floating_nodes(
+        bench.folder / "current_pd.sp", states(bench.folder / STATES), bench.pdk_root)
+    for node, voltage in away + cell_away:
+        print(f"current: {node} at {voltage:.4f} V in power-down", file=sys.stderr)
+    values["floating_nodes"] = len(away)
+    values["pd_nodes_checked"] = checked
+    values["pd_cell_nodes_away"] = len(cell_away)
+    values["pd_cell_nodes_checked"] = cell_checked
+
+    values.update(bench.run("on"))
+    sequencer = bench.run("sequencer")
+    period, phase = clock_timing(DECKS["sequencer"].read_text())
+    errors = edge_errors(sequencer, period, phase)
+    values["t_amp_en_us"] = sequencer["t_amp_en_us"]
+    values["t_ready_us"] = sequencer["t_ready_us"]
+    values["amp_en_edge_error"] = errors["t_amp_en_us"]
+    values["ready_edge_error"] = errors["t_ready_us"]
+    values["i_active_seq_ua"] = 1e-3 * sequencer["i_active_na"]
+    values["i_active_ua"] = (values["i_active_bias_ua"] + values["i_active_amp_ua"]
+                             + values["i_active_seq_ua"])
+    return values
 
 
 def main():
     try:
-        bench = Bench()
-        label, values = measure(bench.simulate, bench.deck)
-    except (CurrentError, OSError, subprocess.SubprocessError) as error:
+        values = figures(Bench())
+    except (CurrentError, nodes.NetlistError, measure.MeasureError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"current: {error}", file=sys.stderr)
         return 1
-    print(f"current: figures from the run with {label}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-# test_current.py  current bench deck, retries and figures
+# test_current.py  current bench decks, edges, states and figures
 # ---------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from milbridge import current
+from milbridge import current, nodes
 from milbridge.current import CurrentError
 
 DECK = """title of the deck
@@ -17,17 +18,28 @@ DECK = """title of the deck
 .end
 """
 
-GOOD = """Circuit: current
+PD = """Circuit: current
 i_pd_na = 158.5
-i_active_ua = 9.2357
+i_pd_seq_na = 95.2
+i_pd_bias_na = 7.0
+i_pd_exc_na = 9.1
+i_pd_amp_na = 47.2
+i_pd_opamp_na = 13.1
 exc_pd_mv = 0.082
 vout_pd_mv = -0.0055
-floating_nodes = 0
-Total analysis time (seconds) = 1100
+Total analysis time (seconds) = 80
 """
 
-STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 0.000291, timestep = 1.25e-20\n"
+SEQUENCER = """\
+.param tclk     = {1/32768}
+.param tclk0    = 2u
+.param tpd_fall = {tclk0 + 2*tclk + 100n}
+"""
 
+PERIOD = 1 / 32768
+
+
+# ---------------------------------------------------------------- decks
 
 def test_deck_takes_signoff_cells():
     deck = current.command_deck(DECK, "/run/header.spice", "/run/cells.spice", "/project", "/pdk")
@@ -40,74 +52,174 @@ def test_deck_takes_signoff_cells():
     assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
 
 
-def test_deck_setting_replaces_one_line():
-    deck = current.command_deck(DECK, "h", "n", "/p", "/k", current.SETTINGS[1][1])
-    assert ".option trtol=7" in deck and ".option trtol=1" not in deck
-
-
-def test_deck_setting_must_be_there():
-    with pytest.raises(CurrentError):
-        current.command_deck(DECK.replace(".option trtol=1\n", ""), "h", "n", "/p", "/k",
-                             current.SETTINGS[1][1])
-
-
 def test_deck_needs_title():
     with pytest.raises(CurrentError):
         current.command_deck(".include x\n" + DECK, "h", "n", "/p", "/k")
 
 
+def test_every_deck_exists():
+    for deck in current.DECKS.values():
+        assert deck.is_file()
+
+
+# ---------------------------------------------------------------- figures
+
 def test_figures_known_answer():
-    values = current.read_figures(GOOD)
+    values = current.read_figures(PD, current.FIGURES["pd"])
     assert values["i_pd_na"] == pytest.approx(158.5)
     assert values["vout_pd_mv"] == pytest.approx(-0.0055)
-    assert values["i_active_ua"] == pytest.approx(9.2357)
+    assert values["i_pd_seq_na"] == pytest.approx(95.2)
 
 
 @pytest.mark.parametrize("text", [
-    GOOD.replace("i_active_ua = 9.2357", "i_active_ua = 9.2.357"),
-    GOOD.replace("floating_nodes = 0\n", ""),
-    GOOD + "i_pd_na = 3.8\n",
-    GOOD + "error: READY did not rise at the fifth CLK edge after PD fell\n",
+    PD.replace("i_pd_na = 158.5", "i_pd_na = 15.8.5"),
+    PD.replace("exc_pd_mv = 0.082\n", ""),
+    PD + "i_pd_na = 3.8\n",
+    PD + "doAnalyses: TRAN:  Timestep too small; time = 0.000291, timestep = 1.25e-20\n",
+    PD + " meas tran iseq_pd avg vseq#branch from=1e-06 to=6e-05 failed!\n",
+    PD + "Error: measure  t_ready  when(WHEN) : out of interval\n",
     "",
 ])
-def test_figures_garbled_or_missing_fail(text):
+def test_figures_garbled_missing_or_failed(text):
     with pytest.raises(CurrentError):
-        current.read_figures(text)
+        current.read_figures(text, current.FIGURES["pd"])
 
 
-def run_with(outputs):
-    runs = []
+# ---------------------------------------------------------------- sequencer edges
 
-    def simulate(label, deck):
-        runs.append((label, deck))
-        return outputs[len(runs) - 1]
-
-    label, values = current.measure(simulate, lambda setting: str(setting))
-    return label, values, runs
+def test_clock_timing_from_deck():
+    period, phase = current.clock_timing(SEQUENCER)
+    assert period == pytest.approx(PERIOD)
+    assert phase == pytest.approx(100e-9)
 
 
-def test_stop_then_second_setting():
-    label, values, runs = run_with([STOPPED, GOOD])
-    assert label == "trtol 7" and len(runs) == 2
-    assert values["i_pd_na"] == pytest.approx(158.5)
-
-
-def test_first_setting_kept_when_it_runs():
-    other = GOOD.replace("158.5", "0.42")
-    label, values, runs = run_with([other, GOOD])
-    assert label == "trtol 1" and len(runs) == 1
-    assert values["i_pd_na"] == pytest.approx(0.42)
-
-
-def test_every_run_stopped_fails():
+def test_clock_timing_missing_fails():
     with pytest.raises(CurrentError):
-        run_with([STOPPED, STOPPED])
+        current.clock_timing(SEQUENCER.replace("tpd_fall", "tpd_late"))
 
 
-def test_error_is_not_retried():
-    bad = GOOD + "error: READY did not rise at the fifth CLK edge after PD fell\n"
+def edges(amp_en, ready):
+    return {"t_amp_en_us": amp_en * 1e6, "t_ready_us": ready * 1e6}
+
+
+def test_edges_on_time():
+    errors = current.edge_errors(edges(2 * PERIOD - 100e-9 + 40e-9, 5 * PERIOD - 100e-9),
+                                 PERIOD, 100e-9)
+    assert errors["t_amp_en_us"] == pytest.approx(40e-9 / PERIOD)
+    assert errors["t_ready_us"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("amp_en, ready", [
+    (3, 5),          # AMP_EN one edge late
+    (1, 5),          # AMP_EN one edge early
+    (2, 4),          # READY one edge early
+    (2, 6),          # READY one edge late
+    (2.3, 5),        # AMP_EN 0.3 periods late
+    (2, 4.7),        # READY 0.3 periods early
+])
+def test_edges_off_by_more_than_a_quarter_fail(amp_en, ready):
     with pytest.raises(CurrentError):
-        run_with([bad, GOOD])
+        current.edge_errors(edges(amp_en * PERIOD - 100e-9, ready * PERIOD - 100e-9),
+                            PERIOD, 100e-9)
+
+
+def test_edges_within_a_quarter_pass_either_side():
+    errors = current.edge_errors(edges(2.2 * PERIOD - 100e-9, 4.8 * PERIOD - 100e-9),
+                                 PERIOD, 100e-9)
+    assert errors["t_amp_en_us"] == pytest.approx(0.2)
+    assert errors["t_ready_us"] == pytest.approx(-0.2)
+
+
+# ---------------------------------------------------------------- power-down states
+
+def write_deck(folder, kit):
+    (kit / "cells.spice").write_text("""\
+.subckt kitnor y a b vdd vss
+xp1 stack a vdd vdd pfet
+xp2 y b stack vdd pfet
+xn1 y a vss vss nfet
+.ends
+""")
+    (folder / "macro.spice").write_text(f"""\
+.include {kit}/cells.spice
+.subckt core vdd vss vref en out
+xg hold en inner vdd vss kitnor
+rr out vref 1k
+xs inner en vss vss nfet
+.ends
+""")
+    deck = folder / "deck.sp"
+    deck.write_text("""title
+.include macro.spice
+xdut vdd 0 vref en out
++ core
+.end
+""")
+    return deck
+
+
+def voltages(**changes):
+    values = {"v(vdd)": 1.2, "v(vref)": 0.6, "v(en)": 0.0, "v(out)": 0.6,
+              "v(xdut.hold)": 0.0, "v(xdut.inner)": 0.0, "v(xdut.xg.stack)": 0.0}
+    values.update({f"v({key.replace('__', '.')})": value for key, value in changes.items()})
+    return values
+
+
+def test_states_all_at_rails(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    deck = write_deck(tmp_path, kit)
+    away, checked, cell_away, cell_checked = current.floating_nodes(deck, voltages(), kit)
+    assert (away, checked, cell_away, cell_checked) == ([], 5, [], 1)
+
+
+def test_states_floating_node_counted(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    deck = write_deck(tmp_path, kit)
+    away, _, cell_away, _ = current.floating_nodes(
+        deck, voltages(xdut__inner=0.178, xdut__xg__stack=0.15), kit)
+    assert [node for node, _ in away] == ["xdut.inner"]
+    assert [node for node, _ in cell_away] == ["xdut.xg.stack"]
+
+
+def test_states_port_at_vref_is_held(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    deck = write_deck(tmp_path, kit)
+    away, _, _, _ = current.floating_nodes(deck, voltages(out=0.63), kit)
+    assert away == []
+    away, _, _, _ = current.floating_nodes(deck, voltages(out=0.66), kit)
+    assert [node for node, _ in away] == ["out"]
+
+
+def test_states_missing_node_fails(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    deck = write_deck(tmp_path, kit)
+    values = voltages()
+    del values["v(xdut.inner)"]
+    with pytest.raises(nodes.NetlistError):
+        current.floating_nodes(deck, values, kit)
+
+
+def test_states_need_rails(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    deck = write_deck(tmp_path, kit)
+    values = voltages()
+    del values["v(vref)"]
+    with pytest.raises(CurrentError):
+        current.floating_nodes(deck, values, kit)
+
+
+def test_states_raw_must_be_one_point(tmp_path):
+    header = "Title: t\nPlotname: Transient\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n" \
+             "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n"
+    path = tmp_path / "two.raw"
+    path.write_bytes(header.encode() + np.array([0, 1, 1e-6, 1], "<f8").tobytes())
+    with pytest.raises(CurrentError):
+        current.states(path)
 
 
 def test_bench_needs_signoff():

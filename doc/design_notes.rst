@@ -66,8 +66,8 @@ tree through two NOR gates with ENB, so every tree gate is low in power-down
 and each inner node leaks only towards VSS. The current bench then printed no
 floating node at slow (signoff sim current --corner slow). With a PMOS on ENB
 in each NOR gate the power-down current at fast rose from 134 nA to 152 nA, so
-the ten gates of an op-amp now share one 1 um long header, which brought it
-back to 134 nA.
+the ten gates of an op-amp now share one header, 0.3 um wide and 0.13 um
+long, which brought it back to 134 nA.
 
 1.7 Noise of the first cut
 --------------------------
@@ -138,6 +138,30 @@ function row is met (VOUT error -0.15 %, -0.15 % and -0.24 % against 2 %),
 so the budget is left unmet and listed in signoff/pending. A third gain stage
 or a cascoded second stage was not tried, because either adds a pole to a
 follower whose margin at fast is 68.4 degrees.
+
+1.11 Trim rail floating in power-down
+------------------------------------
+
+With PD high the shared header of section 1.6 is off, and nothing else
+drove the decoder's rail (vddt). It sat at 0.14 V to 0.18 V on leakage at
+fast and at ss, -20 C, 1.14 V, while the floating check of the current
+bench passed because its list of nodes was typed by hand and left vddt out.
+An NMOS on ENB, 0.3 um by 0.13 um, now pulls vddt to VSS in power-down and
+is drawn beside the header. The floating check takes every node of the
+macro from the netlists and prints how many it checked (section 5.8). Run
+on the whole macro at slow without the pull-down, it flags both op-amps'
+vddt at 0.178 V, and with it no node of the 392 is further than 50 mV from
+its rail at tt, slow or fast.
+
+1.12 Pair well without its junction
+-----------------------------------
+
+The pair's n-well is tied to the tail, so its junction to the substrate
+loads the tail and slows its step at enable. Magic's extraction in this kit
+gives no well capacitance, so the tail is brought out as a port and each
+instance of the op-amp carries the kit's well diode (ddnwpsub) for the drawn
+well, 67.0 um by 52.3 um, or 3504.1 um2 and 238.6 um around. The layout
+script prints both figures, and a test holds the netlists to them.
 
 2 Bias reference
 ================

@@ -1,17 +1,11 @@
 # ---------------------------------------------------------------------------
 # current.py  power-down and active current of the macro
 # ---------------------------------------------------------------------------
-"""The current bench: three short transistor runs and their sums.
+"""The active current is the sum of separate transistor runs.
 
-The power-down figures come from one run of the whole macro held in
-power-down (bench/current_pd.sp), with the routed sequencer's kit cells and
-CLK running. Every node of the macro is taken from the netlists and checked
-against the rails in that run's operating point. The active current is the
-sum of two runs: the reference, amplifier and switch awake at zero input
-(bench/current_on.sp), and the sequencer's kit cells waking and then
-switching at 32.768 kHz in the ready state (bench/sequencer_cells.sp),
-where AMP_EN and READY must each come within a quarter CLK period of their
-edges.
+The whole macro with the routed sequencer's kit cells is too slow to run
+awake for the many CLK periods that an average needs, so the analog blocks
+awake and the kit cells switching at 32.768 kHz are run apart and added.
 """
 
 import os
@@ -202,8 +196,8 @@ def figures(bench):
     errors = edge_errors(sequencer, period, phase)
     values["t_amp_en_us"] = sequencer["t_amp_en_us"]
     values["t_ready_us"] = sequencer["t_ready_us"]
-    values["amp_en_edge_error"] = errors["t_amp_en_us"]
-    values["ready_edge_error"] = errors["t_ready_us"]
+    values["amp_en_edge_periods"] = errors["t_amp_en_us"]
+    values["ready_edge_periods"] = errors["t_ready_us"]
     values["i_active_seq_ua"] = 1e-3 * sequencer["i_active_na"]
     values["i_active_ua"] = (values["i_active_bias_ua"] + values["i_active_amp_ua"]
                              + values["i_active_seq_ua"])

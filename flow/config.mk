@@ -16,8 +16,8 @@ export PLATFORM               = ihp-sg13g2
 export SYNTH_NETLIST_FILES    = $(ROOT_DIR)/build/sequencer_syn.v
 export SDC_FILE               = $(FLOW_DIR)/sequencer.sdc
 
-# ORFS drops SDC_FILE before the clock tree, and post_cts.tcl reads the
-# SDC again under this name.
+# ORFS drops SDC_FILE before CTS, and post_cts.tcl reads the SDC again
+# under this name.
 export SEQUENCER_SDC          = $(FLOW_DIR)/sequencer.sdc
 
 # ---------------------------------------------------------------- corners
@@ -42,13 +42,12 @@ export PRE_FLOORPLAN_TCL      = $(FLOW_DIR)/floorplan.tcl
 # The outputs already leave through their own buffers.
 export DONT_BUFFER_PORTS      = 1
 
-# ---------------------------------------------------------------- clock tree and repair
+# ---------------------------------------------------------------- clock and repair
 
-# Liberty's fanout limit of 8 binds the tree's leaves. The tree drives
-# three flip-flops, and its smallest buffer leaks least in power-down.
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
-export CTS_BUF_LIST           = sg13g2_buf_1
+# CTS skips the flip-flops' clock net (pre_cts.tcl), so no tree is built.
+# Repair runs in post_cts.tcl once the SDC is read again, with the clock
+# propagated through the OR gate and its placed wire.
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

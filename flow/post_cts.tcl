@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
-# post_cts.tcl  timing repair after the clock tree
+# post_cts.tcl  timing repair after clock tree synthesis
 # ---------------------------------------------------------------------------
 
 # constraints again
-# The SDC is read again once the tree exists, so that repair sees the
-# propagated clock.
-set ::clock_tree_built 1
+# The SDC is read again after CTS, so that repair sees the clock
+# propagated through the OR gate.
+set ::clock_propagated 1
 source $::env(SEQUENCER_SDC)
 
 # repair and legalise

@@ -5,9 +5,9 @@
 # clock
 create_clock -name clk -period 30517.578 [get_ports clk]
 
-# The flow reads this file again once the clock tree is built, and the
-# clock is then propagated through it.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+# The flow reads this file again after CTS, and the clock is then
+# propagated through the OR gate.
+if {[info exists ::clock_propagated] && $::clock_propagated} {
     set_propagated_clock [all_clocks]
 }
 

@@ -10,7 +10,7 @@ FLOW_SPEF    := $(FLOW_RESULTS)/6_final.spef
 FLOW_STAMP   := build/flow/finished
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/sequencer.sdc \
                 flow/floorplan.tcl flow/make_tracks.tcl flow/fastroute.tcl \
-                flow/post_cts.tcl flow/final.tcl
+                flow/pre_cts.tcl flow/post_cts.tcl flow/final.tcl
 
 .PHONY: flow flow-report
 

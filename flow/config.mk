@@ -39,7 +39,8 @@ export MAKE_TRACKS            = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL          = $(FLOW_DIR)/fastroute.tcl
 export PRE_FLOORPLAN_TCL      = $(FLOW_DIR)/floorplan.tcl
 
-# The outputs already leave through their own buffers.
+# Port buffers would leak in power-down. The outputs whose load needs a
+# buffer get one in synthesis.
 export DONT_BUFFER_PORTS      = 1
 
 # ---------------------------------------------------------------- clock and repair

@@ -247,6 +247,39 @@ clock inverters on each CLK edge. The state now takes three flip-flops (a
 one-bit-per-step sequence of six states) and the flip-flop clock is held high
 by PD, which gives 96 nA.
 
+Once routed, the sequencer drew 115.7 nA, over its share again, because the
+clock tree and the output buffers leaked 41.8 nA of it (section 4.4). With no
+clock tree and buffers on EXC_ONB and READY alone it draws 84.8 nA (current
+bench at fast, routed netlist, i_pd_seq_na).
+
+The table below gives the supply current of each kit cell in power-down at
+ff, 85 C, 1.26 V. Each instance of the routed netlist was given its own
+ammeter under the fast corner's models, PD was held high with CLK running
+from kit buffers as in the current bench, and the current was averaged over
+two CLK periods. The cells add up to 115.6 nA with the clock tree and
+84.7 nA without it.
+
+=================  ==============  ============  =========  ===========  ========
+Cell               nA each         Count before  nA before  Count after  nA after
+=================  ==============  ============  =========  ===========  ========
+sg13g2_dfrbpq_1    17.60 to 18.03  3             53.23      3            53.23
+sg13g2_buf_1       4.92 to 5.60    7             37.31      2            10.52
+sg13g2_inv_1       1.53 to 4.45    4             12.11      3            7.66
+sg13g2_a21o_1      6.19            1             6.19       1            6.19
+sg13g2_or2_1       3.55 and 3.91   1             3.55       1            3.91
+sg13g2_a21oi_1     1.99            1             1.99       1            1.99
+sg13g2_nor3_1      1.25            1             1.25       1            1.25
+Total                              18            115.62     12           84.75
+=================  ==============  ============  =========  ===========  ========
+
+A cell's current depends on the state it holds. The flip-flops sit in reset
+with their clock held high. An inv_1 draws 4.45 nA with its input high and 1.5 nA to
+1.7 nA with it low, and a buf_1 draws 4.92 nA with its input high and
+5.60 nA with it low. The OR gate draws 4.9 nA while CLK is low and 2.9 nA
+while it is high. Without the tree it draws 0.37 nA more in both CLK
+states, which is the gate leakage of the three clock pins that it now
+drives in place of one buffer.
+
 4.3 Synthesis
 -------------
 
@@ -259,7 +292,7 @@ with read_liberty -lib first.
 
 The sequencer is placed and routed by the stock ORFS flow (``make flow``,
 flow/run.sh) from the project's own Yosys netlist, so that the flow keeps
-the kit buffer at each output. Timing-driven placement still removed those
+the kit buffers that synthesis puts on the outputs. Timing-driven placement still removed those
 buffers and left EXC_ONB a wire from PD. Each output's driver is now marked
 dont_touch before the floorplan. Instances marked that way are skipped by
 global_connect, so the hook connects VDD and VSS first.
@@ -278,9 +311,24 @@ capacitance of each routed net from the SPEF (0.31 fF to 4.9 fF) to VSS.
 The fill cells are empty subcircuits in the kit's SPICE library.
 
 The clock tree builder placed a root buffer, two leaf buffers and a dummy
-load for three flip-flops, which added about 20 nA of power-down leakage at
-fast (sequencer_cells bench, 96 nA before routing). With sg13g2_buf_1 as the
-only clock buffer the routed sequencer draws 115.6 nA at fast.
+load for three flip-flops, which added 20.1 nA of power-down leakage at fast
+and took the routed sequencer to 115.7 nA with sg13g2_buf_1 as the only
+clock buffer. At 32.768 kHz the skew of one unbuffered clock net is
+harmless, so CTS now skips the flip-flops' clock net (set_cts_config
+-skip_nets in flow/pre_cts.tcl) and the OR gate drives the three clock pins
+over its routed wire. Timing repair still runs after CTS on the propagated
+clock. The worst hold slack at fast is 0.130 ns, against 0.126 ns with the
+tree.
+
+Every output also left through its own sg13g2_buf_1, which leaked 21.7 nA
+in all. BIAS_EN and AMP_EN drive only gates inside the macro (the enables of
+the reference and the op-amps, and the VOUT clamp), so the PD inverter and
+the AOI gate now drive them directly. EXC_ONB keeps its buffer, because
+without one it would be a feedthrough of PD that puts the switch's 10 um
+gate on the PD pin. READY keeps its buffer, because it leaves the macro for
+a load that the macro does not know. The routed sequencer now has 12 cells
+and 204 fill cells. In the sequencer_cells bench at fast AMP_EN and READY
+still rise 60.94 us and 152.49 us after PD falls.
 
 5 Benches
 =========

@@ -24,11 +24,11 @@ opt_clean
 
 # ties and output buffers
 # Only EXC_ONB and READY get a buffer, because each buffer leaks about
-# 5.6 nA in power-down at fast. EXC_ONB would otherwise be PD itself, a
-# feedthrough that a subcircuit cannot give two port names, and READY
-# leaves the macro for a load that the macro does not know. BIAS_EN and
-# AMP_EN drive only gates inside the macro. Inputs get no buffer, because
-# the macro adds no port buffers.
+# 5 nA in power-down at fast. EXC_ONB would otherwise be a feedthrough of
+# PD, with the switch's 10 um gate on the PD pin, and READY leaves the
+# macro for a load that the macro does not know. BIAS_EN and AMP_EN drive
+# only gates inside the macro. Inputs get no buffer, because the macro
+# adds no port buffers.
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 iopadmap -bits -outpad sg13g2_buf_1 A:X sequencer/exc_onb sequencer/ready
 splitnets -ports

@@ -498,21 +498,44 @@ kit buffers, routed, default trtol              ran
 
 Each change moved the stop to another edge, and a setting that ran at one
 corner stopped at another (kit buffers with the default trtol ran at slow
-and stopped at tt at 261.4 us). The bench is now a command bench,
-milbridge/current.py, in the way of the trim decks (section 5.3). It runs
-bench/current.sp with kit buffers on PD and CLK, as logic on the sensor chip
-would drive them, at trtol 1, and runs it again at trtol 7 if ngspice stops
-on a time step. Any other error fails the bench, and so does a run in which
-READY does not rise at the fifth CLK edge after PD falls, which is what a
-master latch that flips in one time step at the default trtol once did. The
-run ends a quarter period after the active window, between CLK edges, and
-the two averaged periods start and end a quarter period after a rising
-edge. The cause of the stops, like those of sections 5.3 and 5.4, is not
-found. One run takes about 18 minutes at tt, so the bench's time-out is 90
-minutes. In .ci/run on commit 35a0a72 the run at slow stopped at trtol 1 and
-ran at trtol 7, and tt and fast ran at trtol 1. The whole .ci/run took 66
-minutes, against the 30 minutes aimed at, mostly for the two runs at slow
-(spec 42 minutes) and the halved-R_S fault (17 minutes).
+and stopped at tt at 261.4 us). The bench then ran bench/current.sp at
+trtol 1 and again at trtol 7 if ngspice stopped on a time step, and failed
+a run in which READY did not rise within half a CLK period of the fifth
+edge. One run took about 18 minutes at tt, and the whole .ci/run on commit
+35a0a72 took 66 minutes, mostly for the two runs at slow (spec 42 minutes)
+and the halved-R_S fault (17 minutes).
+
+The bench is now three short runs. The power-down figures come from the
+whole macro with the routed sequencer's kit cells held in power-down and
+CLK running (bench/current_pd.sp, 109 us at a 0.5 us step). The active
+current is the sum of two runs: the reference, amplifier and switch awake
+at zero input (bench/current_on.sp), and the sequencer's kit cells waking
+and then switching at 32.768 kHz (bench/sequencer_cells.sp), where AMP_EN
+and READY must each come within a quarter CLK period of the second and
+fifth rising edge after PD falls. Each run is made once, and a time-step
+stop or any other ngspice error fails the bench. The floating check reads
+every node of the macro from the netlists, takes its voltage from the
+power-down run's operating point and prints how many nodes it checked
+(392). The kit cells' inner stack nodes are printed apart
+(pd_cell_nodes_away), since they sit between off devices in series and drive
+no gate. Before the split, a copy of the whole-macro deck with a 0.5 us
+step stopped at 139.3 us at tt on node pd, at a falling CLK edge after PD
+fell, which is why the macro is not run awake on transistors here.
+
+The table below gives the three runs at each corner (``signoff sim
+signoff/milbridge.toml current``, the op-amps extracted).
+
+=====================  ========  ========  ========
+Figure                 tt        slow      fast
+=====================  ========  ========  ========
+i_pd_na                3.818     0.418     128.0
+pd_nodes_checked       392       392       392
+floating_nodes         0         0         0
+i_active_ua            9.236     6.940     13.25
+AMP_EN (us)            60.936    60.936    60.936
+READY (us)             152.49    152.49    152.49
+wall time (min)        2.8       2.3       2.3
+=====================  ========  ========  ========
 
 6 Records outside CI
 ====================

@@ -101,6 +101,29 @@ def settling_time(time, value, start, stop, final, band):
     return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1))
 
 
+def excursion(time, value, start, stop):
+    """The highest point in [start, stop], then the lowest point after it.
+
+    Returns the times and values of both, at the samples. The peak must lie
+    inside the window and the waveform must turn upwards again before stop.
+    """
+    time, value = _arrays(time, value, names=("time", "value"))
+    _time(time)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 3:
+        raise MeasureError("the window holds too few samples")
+    peak = inside[np.argmax(value[inside])]
+    if peak == inside[0] or peak == inside[-1]:
+        raise MeasureError("the waveform has no peak inside the window")
+    after = inside[inside > peak]
+    low = after[np.argmin(value[after])]
+    if low == inside[-1]:
+        raise MeasureError("the waveform does not turn after its peak inside the window")
+    return float(time[peak]), float(value[peak]), float(time[low]), float(value[low])
+
+
 def startup_time(time, current, start, stop, band=0.05):
     """Time from start until the current stays within band of its value at stop."""
     final = value_at(time, current, stop)

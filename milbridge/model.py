@@ -264,13 +264,6 @@ def amp_enable_delay(clock_hz, pd_after_edge):
     return 2 * period - pd_after_edge
 
 
-def enable_time(step, slew):
-    """The output stage slews its load from the clamp level by the output step."""
-    _finite(step=step)
-    _positive(slew=slew)
-    return abs(step) / slew
-
-
 def settling_time(crossover_hz, phase_margin_deg, band=0.005):
     """Time for a unit step to stay within band, for a two-pole loop.
 
@@ -334,15 +327,46 @@ def settling_time(crossover_hz, phase_margin_deg, band=0.005):
     return high
 
 
-def wake_time(reference_start, amp_enable, enable, settle):
+def loop_time_constant(crossover_hz):
+    """The closed loop's time constant, 1 / (2 pi fc)."""
+    _positive(crossover_hz=crossover_hz)
+    return 1 / (2 * math.pi * crossover_hz)
+
+
+def slew_time(error, slew, crossover_hz):
+    """Time the output slews before the loop takes the rest of the error linearly.
+
+    A linear loop closes an error at error / tau at first, so the output
+    slews only while the error exceeds slew * tau.
+    """
+    _finite(error=error)
+    _positive(slew=slew)
+    linear = slew * loop_time_constant(crossover_hz)
+    return max(abs(error) - linear, 0.0) / slew
+
+
+def closing_time(error, step, slew, crossover_hz, phase_margin_deg, band=0.005):
+    """Linear settling of what slewing leaves of the error, to band of the step."""
+    _finite(error=error, step=step)
+    _positive(slew=slew, band=band)
+    left = min(abs(error), slew * loop_time_constant(crossover_hz))
+    target = band * abs(step)
+    if left <= target:
+        return 0.0
+    return settling_time(crossover_hz, phase_margin_deg, target / left)
+
+
+def wake_time(reference_start, amp_enable, enable, slew, settle):
     """PD falling to VOUT within the band.
 
     The op-amps can't start before the reference does, so they wait for the
-    later of the two.
+    later of the two. Their own enable, measured in place with the reference
+    running, ends when the output turns after its excursion, and the loop
+    then slews and settles from there.
     """
     for name, value in (("reference_start", reference_start), ("amp_enable", amp_enable),
-                        ("enable", enable), ("settle", settle)):
+                        ("enable", enable), ("slew", slew), ("settle", settle)):
         _finite(**{name: value})
         if value < 0:
             raise ModelError(f"{name} cannot be negative")
-    return max(reference_start, amp_enable) + enable + settle
+    return max(reference_start, amp_enable) + enable + slew + settle

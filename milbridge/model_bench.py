@@ -44,6 +44,7 @@ MISMATCH_PARAMETERS = {
 # Each segment starts at its time (us) with a trim code and a differential
 # input (mV). The reference is enabled at 1 us and the amplifier at 40 us,
 # in the sequencer's order, and each state is read 1 us before the next.
+# The op-amps' enable is read on the AMP_ON edge, up to the first code's read.
 BIAS_ON = 1.0
 AMP_ON = 40.0
 SEGMENTS = (
@@ -63,6 +64,7 @@ SLEW_WINDOW = (430.0, 450.0)
 STATES = {"zero": (229.0, 0.0), "plus_half": (289.0, 5.0), "minus_half": (349.0, -5.0),
           "minus_full": (409.0, -10.0), "plus_full": (539.0, 10.0)}
 CODE_READS = {8: 109.0, 24: 169.0, 16: 229.0}
+ENABLE_WINDOW = (AMP_ON - 1.0, CODE_READS[8])
 STEPS = ("1u", "0.5u", "0.25u")
 
 
@@ -388,11 +390,12 @@ class Bench:
         source = (self.root / "bench" / "system.sp").read_text()
         self.simulate("system", system_deck(source, self.header, self.netlist, self.root))
         columns = measure.read_columns(self.folder / "system.txt", ("time",) + SYSTEM_VECTORS)
-        return {name[2:-1] if name.startswith("v(") else name: column
+        return {name[2:-1].rsplit(".", 1)[-1] if name.startswith("v(") else name: column
                 for name, column in columns.items()}
 
 
-SYSTEM_VECTORS = ("v(vdd)", "v(pd)", "v(vout)", "v(vref)", "v(inp)", "v(inn)", "v(smp)")
+SYSTEM_VECTORS = ("v(vdd)", "v(pd)", "v(xdut.xcore.amp_en)", "v(vout)", "v(vref)", "v(inp)",
+                  "v(inn)", "v(smp)")
 
 SYSTEM_CONTROL = """
 .control
@@ -557,6 +560,23 @@ def block_figures(transient):
     }
 
 
+def enable_figures(transient):
+    """The op-amps' enable on the AMP_ON edge, with the reference running.
+
+    The bias diode, the mirrors and the Miller node charge after AMP_EN, and
+    the output swings up and back while they do. The enable ends where the
+    output turns after that excursion, and its level there (VOUT - VREF) is
+    where the loop starts to settle from.
+    """
+    time = transient.time
+    start, stop = (at * 1e-6 for at in ENABLE_WINDOW)
+    half = 0.5 * measure.value_at(time, transient.wave("v(vdd)"), start)
+    edge = measure.crossing(time, transient.wave("v(amp_en)"), half, "rise", start, stop)
+    level = transient.wave("v(vout)") - transient.wave("v(vref)")
+    _, _, turn, turn_level = measure.excursion(time, level, edge, stop)
+    return {"t_enable_us": 1e6 * (turn - edge), "enable_level_mv": 1e3 * turn_level}
+
+
 def gain_model(in_place):
     """Open-loop gains against level, ratios and common mode for milbridge.model."""
     levels = in_place.values()
@@ -621,18 +641,40 @@ def trim_figures(balance, devices, nonuniformity, temp_c, pdk_root):
 
 
 def wake_figures(result, gains, timing):
-    """The model's wake-up from the block figures: reference, AMP_EN, enable, settling."""
+    """The model's wake-up: reference or AMP_EN, the op-amps' enable, slew and settling.
+
+    After the enable the loop closes the step less the level where the
+    enable left the output.
+    """
     amp_enable = model.amp_enable_delay(*timing)
-    final_step = model.output(model.FULL_SCALE, **gains)
-    enable = model.enable_time(final_step, result["slew_v_per_us"] * 1e6)
-    settle = model.settling_time(result["crossover_khz"] * 1e3, result["phase_margin_deg"], BAND)
-    wake = model.wake_time(result["t_start_us"] * 1e-6, amp_enable, enable, settle)
+    enable = result["t_enable_us"] * 1e-6
+    step = model.output(model.FULL_SCALE, **gains)
+    error = step - result["enable_level_mv"] * 1e-3
+    slew_rate = result["slew_v_per_us"] * 1e6
+    crossover = result["crossover_khz"] * 1e3
+    slew = model.slew_time(error, slew_rate, crossover)
+    settle = model.closing_time(error, step, slew_rate, crossover, result["phase_margin_deg"],
+                                BAND)
+    wake = model.wake_time(result["t_start_us"] * 1e-6, amp_enable, enable, slew, settle)
     return {
         "t_amp_en_us": 1e6 * amp_enable,
-        "t_enable_us": 1e6 * enable,
+        "t_slew_us": 1e6 * slew,
         "t_settle_us": 1e6 * settle,
         "wake_model_us": 1e6 * wake,
     }
+
+
+def settle_error_pct(wake_model, amp_enable_model, wake_transistor, amp_enable_transistor):
+    """The model's settling after AMP_EN against the transistors', in percent."""
+    for name, value in (("wake_model", wake_model), ("amp_enable_model", amp_enable_model),
+                        ("wake_transistor", wake_transistor),
+                        ("amp_enable_transistor", amp_enable_transistor)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number ({value!r})")
+    settled = wake_transistor - amp_enable_transistor
+    if settled <= 0:
+        raise BenchError("the transistors settle before AMP_EN")
+    return 100 * ((wake_model - amp_enable_model) - settled) / settled
 
 
 def figures(bench):
@@ -640,6 +682,7 @@ def figures(bench):
     devices = bench.devices()
     transient = Transient(*bench.block_transient())
     result = block_figures(transient)
+    result.update(enable_figures(transient))
 
     # in place at every settled level, the loop at +full scale
     in_place = {label: bench.in_place(label, millivolts, transient.state(label),
@@ -661,10 +704,14 @@ def figures(bench):
     result.update(wake_figures(result, gains, timing))
 
     # the whole macro on transistors
-    wake, fs_error = system_figures(bench.system())
+    wake, amp_enable, fs_error = system_figures(bench.system())
     result["wake_transistor_us"] = 1e6 * wake
+    result["t_amp_en_transistor_us"] = 1e6 * amp_enable
     result["wake_error_pct"] = 100 * (result["wake_model_us"] - result["wake_transistor_us"]) \
         / result["wake_transistor_us"]
+    result["settle_error_pct"] = settle_error_pct(result["wake_model_us"], result["t_amp_en_us"],
+                                                  result["wake_transistor_us"],
+                                                  result["t_amp_en_transistor_us"])
     result["fs_error_transistor_pct"] = fs_error
     result["bench_minutes"] = (clock.monotonic() - started) / 60
 
@@ -688,11 +735,15 @@ def figures(bench):
 
 
 def system_figures(system):
-    """Wake-up time and +full-scale error of the whole macro, from its waveforms."""
+    """Wake-up time, AMP_EN and +full-scale error of the whole macro, from its waveforms.
+
+    Both times run from PD falling.
+    """
     time = system["time"]
     half = 0.5 * system["vdd"][-1]
     pd = system["pd"]
     t_pd = measure.crossing(time, pd, half, "fall")
+    t_amp_en = measure.crossing(time, system["amp_en"], half, "rise", after=t_pd)
     t_sample = measure.crossing(time, system["smp"], half, "rise")
     t_final = t_sample - 0.5e-6
     vout = measure.value_at(time, system["vout"], t_final)
@@ -701,7 +752,7 @@ def system_figures(system):
           - measure.value_at(time, system["inn"], t_final))
     band = BAND * abs(vout - vref)
     t_settle = measure.settling_time(time, system["vout"], t_pd, t_final, vout, band)
-    return t_settle - t_pd, 100 * ((vout - vref) / (model.GAIN * vd) - 1)
+    return t_settle - t_pd, t_amp_en - t_pd, 100 * ((vout - vref) / (model.GAIN * vd) - 1)
 
 
 def main():

@@ -91,6 +91,35 @@ def test_startup_with_sink_current_sign():
         TAU * math.log(20), rel=1e-4)
 
 
+# ---------------------------------------------------------------- excursion
+
+def test_excursion_peak_then_turn():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    value = np.array([0.6, 0.8, 1.0, 0.7, 0.5, 0.55, 0.6])
+    assert measure.excursion(time, value, 0.0, 6.0) == (2.0, 1.0, 4.0, 0.5)
+
+
+def test_excursion_takes_the_highest_then_the_lowest_after_it():
+    # a lower value ahead of the peak is not the turn
+    time = np.arange(9.0)
+    value = np.array([0.6, 0.2, 0.9, 1.1, 0.8, 0.4, 0.45, 0.5, 0.5])
+    assert measure.excursion(time, value, 0.0, 8.0) == (3.0, 1.1, 5.0, 0.4)
+    assert measure.excursion(time, value, 1.5, 8.0)[2:] == (5.0, 0.4)
+
+
+@pytest.mark.parametrize("value", [[0.6, 0.7, 0.8, 0.9, 1.0],
+                                   [1.0, 0.9, 0.8, 0.9, 0.95],
+                                   [0.6, 1.0, 0.8, 0.7, 0.6]])
+def test_excursion_without_peak_or_turn_fails(value):
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(np.arange(5.0), np.array(value), 0.0, 4.0)
+
+
+def test_excursion_window_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(np.arange(5.0), np.array([0.6, 1.0, 0.5, 0.6, 0.7]), 0.0, 9.0)
+
+
 # ---------------------------------------------------------------- slew
 
 def slewing_edge(slope, start=0.05, stop=1.1, t0=10e-6):

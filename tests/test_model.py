@@ -151,9 +151,63 @@ def test_amp_enable_at_second_edge():
     assert model.amp_enable_delay(32768.0, 100e-9) == pytest.approx(2 / 32768 - 100e-9)
 
 
-def test_enable_slews_the_output_step():
-    assert model.enable_time(0.32, 0.5e6) == pytest.approx(0.64e-6)
-    assert model.enable_time(-0.32, 0.5e6) == pytest.approx(0.64e-6)
+def test_loop_time_constant():
+    # 1 / (2 pi 31.83 kHz) = 5 us
+    assert model.loop_time_constant(1 / (2 * math.pi * 5e-6)) == pytest.approx(5e-6, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.loop_time_constant(0.0)
+
+
+def test_small_step_does_not_slew():
+    # 0.5 V/us for 5 us allows 2.5 V of linear error, far above 0.32 V
+    fc = 1 / (2 * math.pi * 5e-6)
+    assert model.slew_time(0.32, 0.5e6, fc) == 0.0
+    assert model.slew_time(-0.32, 0.5e6, fc) == 0.0
+
+
+def test_large_step_slews_down_to_the_linear_error():
+    # 0.1 V/us for 5 us: linear below 0.5 V, so 0.3 V of a 0.8 V error slews for 3 us
+    fc = 1 / (2 * math.pi * 5e-6)
+    assert model.slew_time(0.8, 0.1e6, fc) == pytest.approx(3e-6, rel=1e-9)
+    assert model.slew_time(-0.8, 0.1e6, fc) == pytest.approx(3e-6, rel=1e-9)
+    assert model.slew_time(0.8, 0.2e6, fc) == pytest.approx(0, abs=1e-15)
+
+
+def test_slew_with_garbled_input_fails():
+    with pytest.raises(model.ModelError):
+        model.slew_time(float("nan"), 0.5e6, 30e3)
+    with pytest.raises(model.ModelError):
+        model.slew_time(0.32, 0.0, 30e3)
+
+
+def test_closing_from_the_step_alone():
+    # single pole, error equal to the step: tau ln(200)
+    fc = 1 / (2 * math.pi * 5e-6)
+    assert model.closing_time(0.32, 0.32, 0.5e6, fc, 90.0) == pytest.approx(5e-6 * math.log(200),
+                                                                            rel=1e-9)
+
+
+def test_closing_from_an_undershoot_takes_longer():
+    # 0.40 V of error to 0.5 % of a 0.32 V step: tau ln(0.40 / 0.0016) = tau ln(250)
+    fc = 1 / (2 * math.pi * 5e-6)
+    assert model.closing_time(0.40, 0.32, 0.5e6, fc, 90.0) == pytest.approx(5e-6 * math.log(250),
+                                                                            rel=1e-9)
+    assert model.closing_time(-0.40, -0.32, 0.5e6, fc, 90.0) == pytest.approx(
+        5e-6 * math.log(250), rel=1e-9)
+    # an overshoot leaves less to close: tau ln(0.24 / 0.0016) = tau ln(150)
+    assert model.closing_time(0.24, 0.32, 0.5e6, fc, 90.0) == pytest.approx(5e-6 * math.log(150),
+                                                                            rel=1e-9)
+
+
+def test_closing_after_slewing_starts_at_the_linear_error():
+    # 0.1 V/us for 5 us leaves 0.5 V to close to 0.5 % of 0.8 V: tau ln(125)
+    fc = 1 / (2 * math.pi * 5e-6)
+    assert model.closing_time(0.8, 0.8, 0.1e6, fc, 90.0) == pytest.approx(5e-6 * math.log(125),
+                                                                          rel=1e-9)
+
+
+def test_closing_inside_the_band_takes_no_time():
+    assert model.closing_time(0.001, 0.32, 0.5e6, 30e3, 87.0) == 0.0
 
 
 def test_single_pole_settling():
@@ -198,8 +252,23 @@ def test_low_margin_rings_longer():
 
 
 def test_wake_waits_for_the_later_start_in_either_order():
-    assert model.wake_time(10e-6, 61e-6, 1e-6, 25e-6) == pytest.approx(87e-6)
-    assert model.wake_time(70e-6, 61e-6, 1e-6, 25e-6) == pytest.approx(96e-6)
+    assert model.wake_time(10e-6, 61e-6, 4e-6, 0.5e-6, 25e-6) == pytest.approx(90.5e-6)
+    assert model.wake_time(70e-6, 61e-6, 4e-6, 0.5e-6, 25e-6) == pytest.approx(99.5e-6)
+
+
+def test_wake_adds_enable_slew_and_settling():
+    base = model.wake_time(10e-6, 61e-6, 0.0, 0.0, 0.0)
+    assert model.wake_time(10e-6, 61e-6, 4e-6, 0.0, 0.0) - base == pytest.approx(4e-6)
+    assert model.wake_time(10e-6, 61e-6, 0.0, 0.5e-6, 0.0) - base == pytest.approx(0.5e-6)
+    assert model.wake_time(10e-6, 61e-6, 0.0, 0.0, 25e-6) - base == pytest.approx(25e-6)
+
+
+@pytest.mark.parametrize("terms", [(10e-6, 61e-6, -4e-6, 0.0, 25e-6),
+                                   (10e-6, 61e-6, 4e-6, float("nan"), 25e-6),
+                                   (10e-6, 61e-6, 4e-6, 0.0, None)])
+def test_wake_with_a_bad_term_fails(terms):
+    with pytest.raises(model.ModelError):
+        model.wake_time(*terms)
 
 
 def test_bad_margin_fails():

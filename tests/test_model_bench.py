@@ -145,24 +145,160 @@ def test_kit_mismatch_read(tmp_path):
 def macro(tau=5e-6, vout_final=0.92, d=0.01):
     time = np.linspace(0, 270e-6, 27001)
     pd = np.where(time < 32e-6, 1.2, 0.0)
+    amp_en = np.where(time < 93e-6, 0.0, 1.2)
     start = 93e-6
     vout = np.where(time < start, 0.6, vout_final + (0.6 - vout_final) * np.exp(-(time - start) / tau))
     smp = np.where(time < 207e-6, 0.0, 1.2)
-    return {"time": time, "vdd": np.full_like(time, 1.2), "pd": pd, "vout": vout,
+    return {"time": time, "vdd": np.full_like(time, 1.2), "pd": pd, "amp_en": amp_en, "vout": vout,
             "vref": np.full_like(time, 0.6), "inp": np.full_like(time, 0.59 + d / 2),
             "inn": np.full_like(time, 0.59 - d / 2), "smp": smp}
 
 
 def test_macro_wake_and_error():
     # 61 us to AMP_EN, then ln(200) time constants to 0.5 % of the output step
-    wake, error = model_bench.system_figures(macro())
+    wake, amp_enable, error = model_bench.system_figures(macro())
     assert wake == pytest.approx(61e-6 + 5e-6 * math.log(200), rel=1e-3)
+    assert amp_enable == pytest.approx(61e-6, abs=20e-9)
     assert error == pytest.approx(0.0, abs=1e-6)
 
 
 def test_macro_error_sign():
-    _, error = model_bench.system_figures(macro(vout_final=0.6 + 0.32 * 0.99))
+    _, _, error = model_bench.system_figures(macro(vout_final=0.6 + 0.32 * 0.99))
     assert error == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_macro_amp_en_counts_from_pd():
+    waves = macro()
+    waves["pd"] = np.where(waves["time"] < 40e-6, 1.2, 0.0)
+    _, amp_enable, _ = model_bench.system_figures(waves)
+    assert amp_enable == pytest.approx(53e-6, abs=20e-9)
+
+
+def test_macro_without_amp_en_edge_fails():
+    waves = macro()
+    waves["amp_en"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        model_bench.system_figures(waves)
+    del waves["amp_en"]
+    with pytest.raises(KeyError):
+        model_bench.system_figures(waves)
+
+
+def test_system_deck_saves_amp_en():
+    source = (ROOT / "bench" / "system.sp").read_text()
+    deck = model_bench.system_deck(source, "/run/header.spice", "/run/cells.spice", ROOT)
+    assert "v(xdut.xcore.amp_en)" in deck.split("\n.control", 1)[1]
+
+
+# ---------------------------------------------------------------- settling after AMP_EN
+
+def test_settle_error_against_the_transistors():
+    # model 90 - 61 = 29 us against 92 - 62 = 30 us: -3.33 %
+    assert model_bench.settle_error_pct(90.0, 61.0, 92.0, 62.0) == pytest.approx(-100 / 30)
+    assert model_bench.settle_error_pct(92.0, 62.0, 90.0, 61.0) == pytest.approx(100 / 29)
+
+
+def test_settle_error_takes_each_amp_en():
+    # the same wake-up with AMP_EN 1 us later on transistors gives +3.45 %, not 0
+    assert model_bench.settle_error_pct(90.0, 61.0, 90.0, 62.0) == pytest.approx(100 / 28)
+    assert model_bench.settle_error_pct(90.0, 61.0, 90.0, 61.0) == 0.0
+
+
+@pytest.mark.parametrize("values", [(90.0, 61.0, 60.0, 61.0), (90.0, 61.0, float("nan"), 62.0),
+                                    (90.0, None, 92.0, 62.0)])
+def test_settle_error_with_bad_input_fails(values):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settle_error_pct(*values)
+
+
+# ---------------------------------------------------------------- op-amps' enable
+
+def enable_edge(peak_at=42.3e-6, low_at=43.9e-6, low=0.55, final=0.78, vref=0.6):
+    """The AMP_ON edge in the block transient: up to 1.0 V, down to low, then the loop."""
+    time = np.linspace(0, 120e-6, 120001)
+    edge = 40e-6
+    amp_en = np.clip((time - edge) / 10e-9, 0.0, 1.0) * 1.2
+    rise = vref + (1.0 - vref) * (time - edge) / (peak_at - edge)
+    fall = 1.0 + (low - 1.0) * (time - peak_at) / (low_at - peak_at)
+    settle = final + (low - final) * np.exp(-(time - low_at) / 5e-6)
+    vout = np.where(time < edge, vref, np.where(time < peak_at, rise,
+                                                np.where(time < low_at, fall, settle)))
+    names = ["time", "v(amp_en)", "v(vdd)", "v(vout)", "v(vref)"]
+    table = np.column_stack([time, amp_en, np.full_like(time, 1.2), vout, np.full_like(time, vref)])
+    return model_bench.Transient(names, table)
+
+
+def test_enable_ends_where_the_output_turns():
+    # AMP_EN crosses 0.6 V 5 ns into its edge; the output turns at 43.9 us, 50 mV under VREF
+    figures = model_bench.enable_figures(enable_edge())
+    assert figures["t_enable_us"] == pytest.approx(43.9 - 40.005, abs=2e-3)
+    assert figures["enable_level_mv"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_enable_follows_the_turn_and_its_level():
+    figures = model_bench.enable_figures(enable_edge(peak_at=44.0e-6, low_at=47.8e-6, low=0.65))
+    assert figures["t_enable_us"] == pytest.approx(47.8 - 40.005, abs=2e-3)
+    assert figures["enable_level_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_enable_without_an_excursion_fails():
+    transient = enable_edge()
+    transient.table[:, 3] = np.where(transient.time < 40e-6, 0.6,
+                                     0.78 - 0.18 * np.exp(-(transient.time - 40e-6) / 5e-6))
+    with pytest.raises(measure.MeasureError):
+        model_bench.enable_figures(transient)
+
+
+def test_enable_without_amp_en_fails():
+    transient = enable_edge()
+    transient.table[:, 1] = 0.0
+    with pytest.raises(measure.MeasureError):
+        model_bench.enable_figures(transient)
+    transient.names[1] = "v(amp_enb)"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enable_figures(transient)
+
+
+def test_enable_with_garbled_output_fails():
+    transient = enable_edge()
+    transient.table[45000, 3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model_bench.enable_figures(transient)
+
+
+# ---------------------------------------------------------------- model's wake-up
+
+def wake_inputs(level_mv):
+    result = {"t_start_us": 0.6, "t_enable_us": 3.9, "enable_level_mv": level_mv,
+              "slew_v_per_us": 0.4, "crossover_khz": 1e-3 / (2 * math.pi * 5e-6),
+              "phase_margin_deg": 90.0}
+    gains = {"a1": 1e12, "a2": 1e12, "ratio_a": 31.0, "ratio_c": 31.0, "vcm": 0.58, "vref": 0.6}
+    return result, gains
+
+
+def test_model_wake_from_the_enable_level():
+    # step 0.32 V from -48 mV: 0.368 V to close to 1.6 mV, tau ln(230), no slewing (2 V linear)
+    result, gains = wake_inputs(-48.0)
+    figures = model_bench.wake_figures(result, gains, (32768.0, 100e-9))
+    settle = 5.0 * math.log(0.368 / 0.0016)
+    assert figures["t_slew_us"] == 0.0
+    assert figures["t_settle_us"] == pytest.approx(settle, rel=1e-6)
+    assert figures["wake_model_us"] == pytest.approx(1e6 * (2 / 32768 - 100e-9) + 3.9 + settle,
+                                                     rel=1e-9)
+
+
+def test_model_wake_level_sign():
+    # +48 mV leaves 0.272 V to close: tau ln(170)
+    result, gains = wake_inputs(48.0)
+    figures = model_bench.wake_figures(result, gains, (32768.0, 100e-9))
+    assert figures["t_settle_us"] == pytest.approx(5.0 * math.log(0.272 / 0.0016), rel=1e-6)
+
+
+def test_model_wake_without_the_enable_fails():
+    result, gains = wake_inputs(-48.0)
+    del result["t_enable_us"]
+    with pytest.raises(KeyError):
+        model_bench.wake_figures(result, gains, (32768.0, 100e-9))
 
 
 def test_macro_without_pd_edge_fails():

@@ -57,6 +57,9 @@ it. The runs are:
      - ``make linearity``, the model's gain error at 41 inputs per corner
    * - spectrum
      - ``make noise-spectrum``, the input-noise spectrum at tt
+   * - model
+     - ``signoff sim signoff/milbridge.toml model --corner C`` at tt, slow
+       and fast, on commit 9394524
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
 passives) and fast (ff, 1.26 V, 85 C, best-case passives).
@@ -315,12 +318,20 @@ one corner gives that corner alone.
      - CI
    * - Model wake-up error (%)
      - model against transistors
-     - -4.59
-     - -3.26
-     - -2.09
+     - 0.62
+     - 0.69
+     - 0.77
      - within 15
      - model
-     - CI
+     - model
+   * - Model settling error after AMP_EN (%)
+     - model against transistors
+     - 1.66
+     - 2.13
+     - 2.93
+     - within 15
+     - model
+     - model
 
 5 Timing and acquisition
 ========================
@@ -568,8 +579,9 @@ wake-up from figures that the model bench measures on transistors at the same
 corner, with the extracted op-amp: the in-place gains of A1 and A2, the
 resistor ratios, the common mode, the trim string's drop, the pair's gm/ID,
 the .noise spectrum, the reference's start-up, the op-amps' slew, and the
-crossover and phase margin of the gain-of-32 loop. The same bench then
-simulates the whole macro waking up. The table compares the two (run CI).
+crossover and phase margin of the gain-of-32 loop, and the op-amps' enable.
+The same bench then simulates the whole macro waking up. The table compares
+the two (run model).
 
 .. list-table::
    :header-rows: 1
@@ -580,13 +592,21 @@ simulates the whole macro waking up. The table compares the two (run CI).
      - slow
      - fast
    * - Wake-up (us)
-     - 87.10 / 90.03
-     - 93.22 / 97.70
-     - 81.04 / 82.77
+     - 90.89 / 90.27
+     - 98.61 / 98.00
+     - 83.57 / 82.93
    * - Wake-up error (%)
-     - -3.26
-     - -4.59
-     - -2.09
+     - 0.69
+     - 0.62
+     - 0.77
+   * - Settling after AMP_EN (us)
+     - 29.95 / 29.33
+     - 37.67 / 37.06
+     - 22.64 / 21.99
+   * - Settling error after AMP_EN (%)
+     - 2.13
+     - 1.66
+     - 2.93
    * - Gain error, -10 mV to +10 mV (%)
      - -0.180 / -0.140
      - -0.150 / -0.119
@@ -605,12 +625,15 @@ simulates the whole macro waking up. The table compares the two (run CI).
      - 0.74
 
 The model's wake-up is the reference's start-up or AMP_EN at the second CLK
-edge, whichever is later, plus the op-amps' slew to the final output and the
-settling of the gain-of-32 loop to 0.5 %. It falls 2 % to 5 % short of the
-transistors, because after AMP_EN the op-amps' outputs swing to about 1.0 V
-and back over about 5 us, where the slew term allows 0.6 us to 1.1 us. The
-model's untrimmed sigma counts only the pairs and the mirrors, so it is below
-the 1.08 mV of 100 mismatch samples.
+edge, whichever is later, plus the op-amps' enable and the settling of the
+gain-of-32 loop to 0.5 %. The enable is measured on the op-amps in place with
+the reference running. It runs from AMP_EN to where VOUT turns after
+swinging to about 1.0 V and back, and the loop settles from the level at
+that turn. The wake-up step does not slew, because it is far below the slew
+rate times the loop's time constant. After AMP_EN the model reads 1.7 % to
+2.9 % longer than the transistors. The model's untrimmed sigma counts only
+the pairs and the mirrors, so it is below the 1.08 mV of 100 mismatch
+samples.
 
 .. figure:: figures/gain_error.png
    :width: 100%

@@ -529,15 +529,67 @@ The gain error first applied the gain measured at -full scale over the
 whole swing, which gave -0.54 % at -full scale at fast. The input error is
 now integrated over the incremental gain, which gives -0.36 %.
 
-The model's wake-up is 2.1 % to 4.6 % short of the transistors'. After
-AMP_EN the op-amps' outputs swing to about 1.0 V and back over about 5 us,
-because the load mirror comes on ahead of the second stage, while the slew
-term allows 0.55 us to 1.05 us. The model's error at +full scale is larger
-than the whole macro's (-0.42 % against -0.15 % at tt, -0.71 % against
--0.15 % at slow), since A1's in-place gain is read with VREF driven and is
-then set mostly by the current that Rb draws from OUT1 (section 1.10). An
-op-amp model split into an intrinsic gain and an output-current term would
-close the gap.
+The model's wake-up is the later of the reference's start-up and AMP_EN,
+followed by the op-amps' enable, their slew and the settling of the
+gain-of-32 loop to 0.5 % of the step:
+
+::
+
+   t_wake = max(t_ref, t_AMP_EN) + t_enable + t_slew + t_settle
+
+The enable is measured on the AMP_EN edge of the block transient, 39 us
+after the reference was enabled, with both op-amps, the gain network and
+2 pF in place. When AMP_EN rises the bias diode falls from VDD to its
+operating level (0.81 V at tt) in about 1.5 us. The load mirror comes on with
+it, ahead of the second stage, so VOUT rises to about 1.0 V. Once the Miller
+node has charged to the second stage's gate voltage, VOUT is pulled back past
+VREF and turns where the loop takes over. t_enable runs from AMP_EN crossing
+VDD/2 to that turn, and the level there (VOUT - VREF) is where the loop
+starts.
+
+The loop then closes the full-scale step less that level. The output slews
+only while this error exceeds the slew rate times the loop's time constant,
+1 / (2 pi f_c), which is 2.1 V at tt. The 0.32 V step of a wake-up therefore
+does not slew at any corner, and t_slew is zero. t_settle is the two-pole
+step response from that error to 0.5 % of the step. The first model added
+the step over the slew rate (0.55 us to 1.06 us) in place of the enable and
+settled from VREF, so it read 8.6 % to 12.9 % short after AMP_EN.
+
+The table gives the figures of the model bench at each corner
+(``signoff sim signoff/milbridge.toml model --corner C`` on commit
+9394524, extracted op-amp), model against the whole macro on transistors in
+the same run.
+
+=============================================  ===============  ===============  ===============
+Figure                                         tt               slow             fast
+=============================================  ===============  ===============  ===============
+enable, block transient (us)                   3.89             5.37             2.69
+level at the turn, block transient (mV)        -48.3            -64.1            -36.6
+turn after AMP_EN, whole macro (us)            3.89             5.39             2.69
+level at the turn, whole macro (mV)            -36.7            -52.5            -26.9
+slew, model (us)                               0                0                0
+settling, model (us)                           26.06            32.30            19.95
+after AMP_EN, model / transistors (us)         29.95 / 29.33    37.67 / 37.06    22.64 / 21.99
+settling error after AMP_EN (%)                +2.13            +1.66            +2.93
+wake-up, model / transistors (us)              90.89 / 90.27    98.61 / 98.00    83.57 / 82.93
+wake-up error (%)                              +0.69            +0.62            +0.77
+settling error after AMP_EN, first model (%)   -10.79           -12.88           -8.60
+bench time (minutes)                           3.9              4.8              4.6
+=============================================  ===============  ===============  ===============
+
+The block's enable falls within 0.03 us of the whole macro's own turn. The
+block turns 10 mV to 12 mV further below VREF, because it is read at zero
+input with trim code 8 rather than at +full scale, and this accounts for
+0.11 us to 0.19 us of the 0.6 us by which the model reads long. The row
+model_settle holds the settling after AMP_EN within 15 %, since the two CLK
+periods before AMP_EN are common to both and make up about two thirds of
+the wake-up.
+
+The model's error at +full scale is larger than the whole macro's (-0.42 %
+against -0.15 % at tt, -0.71 % against -0.15 % at slow), since A1's
+in-place gain is read with VREF driven and is then set mostly by the current
+that Rb draws from OUT1 (section 1.10). An op-amp model split into an
+intrinsic gain and an output-current term would close the gap.
 
 ``make linearity`` (4.1 minutes, three corners at once) gives the model's
 gain error at 41 inputs from -10 mV to +10 mV: -0.185 % to -0.175 % at tt,

@@ -1,13 +1,16 @@
 follower bench of the milbridge op-amp
 * ---------------------------------------------------------------------------
-* follower.sp  op-amp loop gain, supply, headroom and trim
+* follower.sp  op-amp supply, headroom, trim and settled state
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/opamp.spice
 
-.param vin=0.6 en=1
-.param b4=1 b3=0 b2=0 b1=0 b0=0
+.param en=1
+
+* Trim codes and input in one transient: code 16 at 0.57 V for the headroom,
+* then codes 0, 31 and 16 at 0.6 V, each read 95 us after its change.
+.param tcode0=250u tcode31=350u tcode16=450u tedge=100n
 
 * ---------------------------------------------------------------------------
 * supplies, enable and trim code
@@ -19,21 +22,25 @@ vddr    vddr   0      {vdd}
 vlogic  vlogic 0      {vdd}
 vref    ref    0      {vref}
 
-* Each transient starts powered down and enables the references at 1 us
-* and the op-amps at 40 us, in the sequencer's order. The DC sources in
-* series stay at 0 V until they hold both enables at VDD for the loop gain's
-* operating point.
+* The transient starts powered down and enables the references at 1 us and
+* the op-amps at 40 us, in the sequencer's order. The DC sources in series
+* stay at 0 V until the loop deck holds both enables at VDD.
 vbias_en_dc bias_ens bias_mid dc 0
 vbias_en bias_mid 0   dc 0 pwl(0 0 1u 0 1.01u {en*vdd})
 rbias_en bias_ens bias_en 1k
 ven_dc  ens    en_mid dc 0
 ven     en_mid 0      dc 0 pwl(0 0 40u 0 40.01u {en*vdd})
 ren     ens    en     1k
-vt4     t4s    0      {b4*vdd}
-vt3     t3s    0      {b3*vdd}
-vt2     t2s    0      {b2*vdd}
-vt1     t1s    0      {b1*vdd}
-vt0     t0s    0      {b0*vdd}
+vt4     t4s    0      dc {vdd} pwl(0 {vdd} {tcode0} {vdd} {tcode0+tedge} 0 {tcode31} 0
++                              {tcode31+tedge} {vdd})
+vt3     t3s    0      dc 0 pwl(0 0 {tcode31} 0 {tcode31+tedge} {vdd} {tcode16} {vdd}
++                              {tcode16+tedge} 0)
+vt2     t2s    0      dc 0 pwl(0 0 {tcode31} 0 {tcode31+tedge} {vdd} {tcode16} {vdd}
++                              {tcode16+tedge} 0)
+vt1     t1s    0      dc 0 pwl(0 0 {tcode31} 0 {tcode31+tedge} {vdd} {tcode16} {vdd}
++                              {tcode16+tedge} 0)
+vt0     t0s    0      dc 0 pwl(0 0 {tcode31} 0 {tcode31+tedge} {vdd} {tcode16} {vdd}
++                              {tcode16+tedge} 0)
 xrt4    t4s    t4     0      rppd w=1u l=38u
 xrt3    t3s    t3     0      rppd w=1u l=38u
 xrt2    t2s    t2     0      rppd w=1u l=38u
@@ -50,7 +57,7 @@ xspare  ibias4 ibias4 vddr   vddr   sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=
 * ---------------------------------------------------------------------------
 * input through 10 kohm
 * ---------------------------------------------------------------------------
-vin     src    0      {vin}
+vin     src    0      dc 0.6 pwl(0 0.57 {tcode0} 0.57 {tcode0+tedge} 0.6)
 xrin    src    inp    0      rppd w=1u l=38u
 
 * ---------------------------------------------------------------------------
@@ -86,111 +93,40 @@ xcl3    out3   0      cap_cmim w=36.5u l=36.5u
 * transient starts from the powered-down operating point, which converges,
 * and DC figures are read at its end. The loop gain comes last.
 .control
-set filetype=ascii
-save v(out1) v(inn1) v(out2) v(inn2) v(out3) v(inn3) v(inp) i(vdda)
-+ v(vdda) v(x1.tailm) v(tail1) v(x1.tap0) v(x1.tap32) v(x1.dinn) v(x1.n1)
+set filetype=binary
+save all
 
 * power-down, code 16
 op
-let vsupply = v(vdda)
-set vsup = "$&vsupply"
 let i_pd_na = -i(vdda)*1e9
 print i_pd_na
 
+* Every node is written at 1 us spacing, so that the loop deck can start
+* its operating point from the last point.
+option interp
+tran 1u 560u 0 100n
+write follower.raw
+
+let tail = (v(vdda)-v(x1.tailm))*1e3
+let inn_vsd = v(x1.tap0)-v(x1.dinn)
+let inp_vsd = v(x1.tap32)-v(x1.n1)
+let offset = (v(out1)-v(inp))*1e3
+let supply = -i(vdda)*1e6
+
 * headroom at 0.57 V common mode, code 16
-alter vin dc = 0.57
-tran 100n 250u
-let last = length(time) - 1
-let tail_vsd_mv = (v(vdda)[last]-v(x1.tailm)[last])*1e3
-let vsd_inn = v(x1.tap0)[last]-v(x1.dinn)[last]
-let vsd_inp = v(x1.tap32)[last]-v(x1.n1)[last]
+meas tran tail_vsd_mv find tail at=245u
+meas tran vsd_inn find inn_vsd at=245u
+meas tran vsd_inp find inp_vsd at=245u
 let pair_vsd_min_mv = 500*(vsd_inn + vsd_inp - abs(vsd_inn - vsd_inp))
 print tail_vsd_mv pair_vsd_min_mv
 
-* trim codes 0 and 31
-alter vin dc = 0.6
-alter vt4 dc = 0
-tran 100n 250u
-let last = length(time) - 1
-let offset_c0_mv = (v(out1)[last]-v(inp)[last])*1e3
-print offset_c0_mv
-set offset_c0 = "$&offset_c0_mv"
-alter vt4 dc = $vsup
-alter vt3 dc = $vsup
-alter vt2 dc = $vsup
-alter vt1 dc = $vsup
-alter vt0 dc = $vsup
-tran 100n 250u
-let last = length(time) - 1
-let offset_c31_mv = (v(out1)[last]-v(inp)[last])*1e3
-print offset_c31_mv
-let step_mv = ($offset_c0 - offset_c31_mv)/31
-print step_mv
-
-* back to code 16
-alter vt3 dc = 0
-alter vt2 dc = 0
-alter vt1 dc = 0
-alter vt0 dc = 0
-
-* supply current and offset at code 16
-tran 100n 250u
-let last = length(time) - 1
-let i_supply_ua = -i(vdda)[last]*1e6
-print i_supply_ua
-let offset_c16_mv = (v(out1)[last]-v(inp)[last])*1e3
-print offset_c16_mv
-
-* loop gain at code 16, both enables held at VDD. Where Newton fails, the
-* AC analysis's operating point falls back to a 200 us transient whose
-* sources ramp up over 50 us, as in a supply ramp. At ss, -20 C and 1.26 V
-* it stops on a vanishing time step, and so did a 2 ms transient with a
-* 500 us ramp. An operating point run before it in the same way made the
-* AC analysis start from a wrong one.
-alter vbias_en_dc dc = $vsup
-alter ven_dc dc = $vsup
-optran 1 1 1 100n 200u 50u
-ac dec 40 0.1 1g
-let t1 = -v(out1)/v(inn1)
-let t2 = -v(out2)/v(inn2)
-let t3 = -v(out3)/v(inn3)
-let t1db = db(t1)
-let t2db = db(t2)
-let t3db = db(t3)
-let t1ph = 180 + cph(t1)*180/pi
-let t2ph = 180 + cph(t2)*180/pi
-let t3ph = 180 + cph(t3)*180/pi
-let ugf1 = -1
-let ugf2 = -1
-let ugf3 = -1
-meas ac ugf1 when t1db=0 fall=1
-meas ac ugf2 when t2db=0 fall=1
-meas ac ugf3 when t3db=0 fall=1
-if ugf1 > 0
-  meas ac pm1 find t1ph at=ugf1
-  let pm_deg = pm1
-  let ugf_mhz = ugf1/1e6
-  let a0_db = t1db[0]
-  print pm_deg ugf_mhz a0_db
-else
-  echo "follower loop: no unity-gain crossing"
-end
-if ugf2 > 0
-  meas ac pm2 find t2ph at=ugf2
-  let pm_a1load_deg = pm2
-  let a0_a1load_db = t2db[0]
-  print pm_a1load_deg a0_a1load_db
-else
-  echo "A1 load loop: no unity-gain crossing"
-end
-if ugf3 > 0
-  meas ac pm3 find t3ph at=ugf3
-  let pm_a2load_deg = pm3
-  let a0_a2load_db = t3db[0]
-  print pm_a2load_deg a0_a2load_db
-else
-  echo "A2 load loop: no unity-gain crossing"
-end
+* offsets at codes 0, 31 and 16, supply current at code 16
+meas tran offset_c0_mv find offset at=345u
+meas tran offset_c31_mv find offset at=445u
+meas tran offset_c16_mv find offset at=555u
+meas tran i_supply_ua find supply at=555u
+let step_mv = (offset_c0_mv - offset_c31_mv)/31
+print offset_c0_mv offset_c31_mv step_mv i_supply_ua offset_c16_mv
 
 .endc
 .end

@@ -678,11 +678,6 @@ signoff judges.
        at fast, below the 62 dB that the plan budgets for the common-mode
        term. Every function row is met. Three recorded attempts did not
        reach the budget, so it stays open as out of reach.
-   * - crossing_follower_slow_hv
-     - At ss, -20 C and 1.26 V (a crossing outside CI) the follower bench's
-       AC operating point fails in ngspice after four recorded attempts, so
-       the follower's phase margin there is not measured. It is 80.3
-       degrees at slow.
    * - kit_rules
      - Not written, by decision. signoff's DRC runs the kit's own deck,
        which holds LU.b and the wide-metal spacing rules, and the project

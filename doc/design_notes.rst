@@ -150,7 +150,7 @@ An NMOS on ENB, 0.3 um by 0.13 um, now pulls vddt to VSS in power-down and
 is drawn beside the header. The floating check takes every node of the
 macro from the netlists and prints how many it checked (section 5.8). Run
 on the whole macro at slow without the pull-down, it flags both op-amps'
-vddt at 0.178 V, and with it no node of the 392 is further than 50 mV from
+vddt at 0.178 V, and with it no node of the 386 is further than 50 mV from
 its rail at tt, slow or fast.
 
 1.12 Pair well without its junction
@@ -162,6 +162,9 @@ gives no well capacitance, so the tail is brought out as a port and each
 instance of the op-amp carries the kit's well diode (ddnwpsub) for the drawn
 well, 67.0 um by 52.3 um, or 3504.1 um2 and 238.6 um around. The layout
 script prints both figures, and a test holds the netlists to them.
+With the diode the follower's margin moved from 75.5, 80.3 and 68.4
+degrees to 74.58, 79.49 and 67.28 degrees at tt, slow and fast (follower
+bench, extracted op-amp, section 5.6).
 
 2 Bias reference
 ================
@@ -453,8 +456,32 @@ signoff/pending; its DC figures are. An operating point
 run just before the AC analysis in the same way made the AC analysis start
 from a wrong one (a DC loop gain of -37 dB), so there is none. At tt and
 fast the
-bench gives the same figures as before to four digits. The cause of the
-failures, like those of sections 5.3 and 5.4, is not found.
+bench gives the same figures as before to four digits.
+
+Once each op-amp carried its well diode (section 1.12), the transient
+fallback stopped on a vanishing time step at slow as well, after 21 minutes
+(``signoff run signoff/opamp.toml``), and without the diode the bench took
+8.1 minutes at slow. The bench is now a command bench (milbridge/follower.py)
+in the way of the model bench. Its deck runs the four states in one 560 us
+transient, with each trim code read 95 us after it changes, and writes every
+node at the last point. The loop deck starts its operating point from those
+values as .nodeset lines, and Newton converges there at once. The table
+gives the runs (``signoff sim signoff/opamp.toml follower``, extracted
+op-amp).
+
+==========================  ======  ======  ======  =======
+Figure                      tt      slow    fast    slow_hv
+==========================  ======  ======  ======  =======
+phase margin (deg)          74.58   79.49   67.28   78.63
+supply current (uA)         4.325   3.240   6.187   3.295
+trim step (mV)              0.6571  0.5260  0.8719  0.5379
+wall time (min)             3.6     4.1     3.3     3.9
+==========================  ======  ======  ======  =======
+
+At tt the DC figures and the margin equal the old bench's to four digits,
+so one transient with 95 us per state settles as fully as four 250 us
+transients from power-down. The margin at slow_hv, not measured before, is
+78.63 degrees.
 
 5.7 Time step on PD in the sequencer bench
 ------------------------------------------
@@ -585,7 +612,7 @@ startup, startup_restart (us)          1.456    1.901     0.8820   0.4677     1.
 startup, startup_injector (%)          0.0000   0.0009    0.1111   0.0011     0.0000    0.1507    at most 1
 startup, startup_node_low (V)          -0.0447  -0.0364   -0.0320  -0.0390    -0.0416   -0.0331   at least -0.3
 startup, startup_node_high (V)         0.0345   0.0338    0.0273   0.0171     0.0295    0.0635    at most 0.3
-follower, crossing_follower (deg)      no run   77.84     68.84    71.88      72.99     75.26     at least 55
+follower, crossing_follower (deg)      78.63    77.14     67.76    70.78      72.01     74.33     at least 55
 exc_switch, crossing_exc_drop (%)      2.540    3.329     3.092    2.464      3.549     2.288     at most 5
 gain, gain (%)                         -0.1100  -0.2002   -0.2920  -0.1139    -0.1293   -0.2692   at least -2, at most 2
 loop, pm_unity (deg)                   113.8    107.7     98.23    103.6      103.2     110.1     at least 55
@@ -603,10 +630,12 @@ sequencer_cells, crossing_amp_en (us)  60.94    60.94     60.94    60.94      60
 sequencer_cells, crossing_ready (us)   152.5    152.5     152.5    152.5      152.5     152.5     at least 137, at most 168
 =====================================  =======  ========  =======  =========  ========  ========  =========================
 
-Every figure that was measured meets its limit. One run gives no figure,
-the follower's AC analysis at slow_hv (section 5.6), which is listed in
-signoff/pending. The sequencer_cells row is from its last run, with kit
-buffers on PD and CLK and the routed sequencer (section 5.7).
+Every figure meets its limit. The follower row is from its last run
+(``CROSSING_BENCHES=follower CROSSING_JOBS=3 mk/crossings.sh``, 8.6
+minutes), with the well diode on each tail and the loop deck started from
+the settled transient (section 5.6), which gave the first figure at
+slow_hv. The sequencer_cells row is from its last run, with kit buffers on
+PD and CLK and the routed sequencer (section 5.7).
 
 6.3 Model
 ---------

@@ -228,3 +228,70 @@ repairs.
      - signoff sim signoff/milbridge.toml noise --corner tt, with and
        without --schematic: 13.649 and 13.648 uVrms (design notes,
        section 1.7).
+
+5 Review of the second and third landings
+=========================================
+
+The drawn op-amp, the model, the routed sequencer and the datasheet were
+reviewed by reading the netlists, the layout script, the benches and the
+model, and by short simulations. The review found three moderate cases and
+one minor case, all repaired. Figures are from the runs that the last column
+names, with the op-amp extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - The trim decoder's rail (vddt) of each op-amp floats in power-down.
+       The header is off and nothing pulls the rail, which sat at 0.14 V at
+       fast and 0.18 V at ss, -20 C, 1.14 V. The floating check passed
+       because its list of nodes was typed by hand. The design notes gave
+       the header as 1 um long.
+     - moderate
+     - An NMOS on ENB pulls vddt to VSS in power-down, drawn beside the
+       header. The floating check takes every node of the macro from the
+       netlists. Design notes, sections 1.6 and 1.11.
+     - current bench at tt, slow and fast: floating_nodes 0 of 386 nodes
+       checked (pd_nodes_checked), row pd_floating. Without the pull-down
+       the same check flags both op-amps' vddt at 0.178 V at slow.
+   * - LR2
+     - The current bench's READY guard accepted READY anywhere within half
+       a CLK period of the fifth edge, AMP_EN was not checked, and the
+       bench ran again at trtol 7 after a time-step stop.
+     - moderate
+     - The bench is three short runs, each made once, and a time-step stop
+       fails it. AMP_EN and READY must each come within a quarter period of
+       the second and fifth rising CLK edge after PD falls (design notes,
+       section 5.8).
+     - current bench at tt, slow and fast: AMP_EN at 60.936 us and READY
+       at 152.49 us, at most 4e-5 periods from their edges
+       (amp_en_edge_periods, ready_edge_periods).
+   * - LR3
+     - The model's wake-up agreed with the transistors mostly through the
+       two CLK periods before AMP_EN, which both share. After AMP_EN the
+       model read 10 % to 12 % short, and its enable term was 0.55 us to
+       1.05 us against about 5 us on transistors.
+     - moderate
+     - The enable term is measured on the block transient's AMP_EN edge
+       with the reference running, up to the point where VOUT turns, and
+       the output slews only while the error exceeds the slew rate times
+       the loop's time constant (design notes, section 6.3).
+     - model bench at tt, slow and fast: settle_error_pct +2.13, +1.66 and
+       +2.93 % (row model_settle, within 15 %).
+   * - LR4
+     - The extraction gives the tail no junction capacitance of the pair's
+       n-well, which sits on the tail.
+     - minor
+     - The tail is a port of the op-amp, and each instance carries the
+       kit's well diode (ddnwpsub) of the drawn well, 3504.1 um2 and
+       238.6 um around, held to the layout script by a test (design notes,
+       section 1.12).
+     - row pm_follower of the op-amp's own configuration: 74.58, 79.49 and
+       67.28 degrees at tt, slow and fast (follower bench), against 75.5,
+       80.3 and 68.4 without the diode.

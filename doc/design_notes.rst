@@ -280,10 +280,12 @@ clock tree and buffers on EXC_ONB and READY alone it draws 84.8 nA (current
 bench at fast, routed netlist, i_pd_seq_na).
 
 The table below gives the supply current of each kit cell in power-down at
-ff, 85 C, 1.26 V. Each instance of the routed netlist was given its own
-ammeter under the fast corner's models, PD was held high with CLK running
-from kit buffers as in the current bench, and the current was averaged over
-two CLK periods. The cells add up to 115.6 nA with the clock tree and
+ff, 85 C, 1.26 V. The sequencer_leakage bench (milbridge/cell_leakage.py)
+puts each instance of the routed netlist on its own ammeter, holds PD high
+with CLK running from kit buffers as in the current bench, and averages the
+current over two CLK periods (``signoff sim signoff/milbridge.toml
+sequencer_leakage --corner fast``). The cells add up to 115.6 nA with the
+clock tree (the same deck on the routed netlist of commit bf99205) and
 84.7 nA without it.
 
 =================  ==============  ============  =========  ===========  ========

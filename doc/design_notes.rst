@@ -736,38 +736,39 @@ each.
 Fault                      Slip                                        Row that fails
 =========================  ==========================================  ====================
 rd_one_unit_short          Rd string one unit short, gain 31           gain
-rs_half_bypassed           two of four R_S segments of the bias cell   offset_trimmed
+rs_half_bypassed           two of four R_S segments of the bias cell   active_current
                            bypassed
 trim_taps_swapped          two trim taps swapped in the layout script  lvs (signoff/opamp.toml)
 ready_one_state_early      READY decoded from the state before its     logic_bench
                            own
 =========================  ==========================================  ====================
 
-With rs_half_bypassed the op-amp's drain current at tt goes from 0.505 uA to
-1.054 uA, and the trim step on transistors from 0.657 mV to 1.142 mV, so 11
-of 20 mismatch samples end outside 0.5 mV after trim (-0.683 mV to
-+0.698 mV; ``signoff sim signoff/milbridge.toml trim --corner tt`` on a
-patched copy). The fault moves the model as well. The table gives the model
-bench at tt before and after (``signoff sim signoff/milbridge.toml model
---corner tt``, the second on a patched copy).
+With rs_half_bypassed every bias current about doubles. The current bench
+at tt then reads 19.21 uA of active current against 9.24 uA, over the
+12 uA row (``signoff sim signoff/milbridge.toml current --corner tt`` on a
+patched copy, 2.8 minutes). The fault used to be caught by the trimmed-offset
+row, where the op-amp's drain current went from 0.505 uA to 1.054 uA and the
+trim step from 0.657 mV to 1.142 mV, so that 11 of 20 mismatch samples ended
+outside 0.5 mV after trim. That took 17 minutes of patched samples in
+.ci/run, and the active-current row sees the slip directly. The fault moves
+the model as well. The table gives the model bench at tt before and after
+(``signoff sim signoff/milbridge.toml model --corner tt``, the second on a
+patched copy).
 
 =================================  =======  ===========
 Model bench at tt                  before   with fault
 =================================  =======  ===========
 reference start-up (us)            0.603    0.268
+op-amp drain current (uA)          0.505    1.054
 gain-of-32 loop crossover (kHz)    31.8     55.4
-loop settling to 0.5 % (us)        25.4     14.2
+enable after AMP_EN (us)           3.89     2.14
+loop settling to 0.5 % (us)        26.06    14.90
 offset step, model (mV)            0.669    1.395
-wake-up, model (us)                87.10    75.50
-wake-up, transistors (us)          90.03    77.39
-wake_error_pct                     -3.26    -2.44
+wake-up, model (us)                90.89    77.98
+wake-up, transistors (us)          90.27    77.52
+wake_error_pct                     +0.69    +0.59
+settle_error_pct                   +2.13    +2.81
 =================================  =======  ===========
-
-The active-current row would see the same slip (about 14 uA at tt by hand
-calculation, not simulated). The trimmed-offset row carries the fault
-because it sees the slip through the trim step, which the model computes
-too. In .ci/run its 20 patched samples took 17 minutes, about as long as
-one current run at tt.
 
 ready_one_state_early makes READY rise at the fourth CLK edge after PD falls
 in place of the fifth. The logic bench then counts 79 failures over 43

@@ -8,14 +8,12 @@ awake for the many CLK periods that an average needs, so the analog blocks
 awake and the kit cells switching at 32.768 kHz are run apart and added.
 """
 
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from milbridge import measure, nodes
-from milbridge.gmid import spiceinit_text
+from milbridge import measure, nodes, runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = {
@@ -39,7 +37,6 @@ BAND = 0.05
 # AMP_EN at the second rising CLK edge after PD falls, READY at the fifth
 EDGES = {"t_amp_en_us": 2, "t_ready_us": 5}
 
-INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/spice/(\w+)\.spice\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|no convergence|could not be simulated|"
                    r"timestep too small|simulation\(s\) aborted|failed!")
@@ -47,25 +44,11 @@ NUMBER = r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumk])?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-class CurrentError(Exception):
+class CurrentError(runner.RunError):
     pass
 
 
 # ---------------------------------------------------------------- decks
-
-def command_deck(text, header, netlist, root, pdk_root):
-    """The deck with signoff's header and cells in place of its own cells."""
-    lines = text.splitlines()
-    if not lines or lines[0].lstrip().startswith((".", "*")):
-        raise CurrentError("the deck has no title line")
-    body = []
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match and match.group(1) in CELLS:
-            continue
-        body.append(line.replace("$PDK_ROOT", str(pdk_root)).replace("$ROOT", str(root)))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
 
 def read_figures(text, names):
     """Every name = number line of a run; an error, a failed measure or a missing figure fails."""
@@ -152,37 +135,17 @@ def states(path):
 
 # ---------------------------------------------------------------- bench
 
-class Bench:
-    """Runs the decks in the folder and at the corner that signoff gives."""
-
-    def __init__(self, environ=None):
-        environ = os.environ if environ is None else environ
-        try:
-            self.header = environ["SIGNOFF_HEADER"]
-            self.netlist = environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
-            self.pdk_root = environ["PDK_ROOT"]
-        except KeyError as error:
-            raise CurrentError(f"{error.args[0]} is not set; run this bench under signoff") from error
-
-    def run(self, name):
-        deck = command_deck(DECKS[name].read_text(), self.header, self.netlist, ROOT, self.pdk_root)
-        (self.folder / ".spiceinit").write_text(spiceinit_text(self.pdk_root))
-        (self.folder / f"current_{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"current_{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True, timeout=900)
-        text = result.stdout + result.stderr
-        (self.folder / f"current_{name}.log").write_text(text)
-        if result.returncode != 0:
-            raise CurrentError(f"ngspice exited {result.returncode} on current_{name}.sp")
-        return read_figures(text, FIGURES[name])
+def run_deck(run, name):
+    deck = runner.command_deck(DECKS[name].read_text(), run.header, run.netlist, CELLS, ROOT,
+                               run.pdk_root)
+    return read_figures(run.ngspice(f"current_{name}", deck), FIGURES[name])
 
 
-def figures(bench):
+def figures(run):
     values = {}
-    values.update(bench.run("pd"))
+    values.update(run_deck(run, "pd"))
     away, checked, cell_away, cell_checked = floating_nodes(
-        bench.folder / "current_pd.sp", states(bench.folder / STATES), bench.pdk_root)
+        run.folder / "current_pd.sp", states(run.folder / STATES), run.pdk_root)
     for node, voltage in away + cell_away:
         print(f"current: {node} at {voltage:.4f} V in power-down", file=sys.stderr)
     values["floating_nodes"] = len(away)
@@ -190,8 +153,8 @@ def figures(bench):
     values["pd_cell_nodes_away"] = len(cell_away)
     values["pd_cell_nodes_checked"] = cell_checked
 
-    values.update(bench.run("on"))
-    sequencer = bench.run("sequencer")
+    values.update(run_deck(run, "on"))
+    sequencer = run_deck(run, "sequencer")
     period, phase = clock_timing(DECKS["sequencer"].read_text())
     errors = edge_errors(sequencer, period, phase)
     values["t_amp_en_us"] = sequencer["t_amp_en_us"]
@@ -206,8 +169,8 @@ def figures(bench):
 
 def main():
     try:
-        values = figures(Bench())
-    except (CurrentError, nodes.NetlistError, measure.MeasureError, OSError,
+        values = figures(runner.Run())
+    except (runner.RunError, nodes.NetlistError, measure.MeasureError, OSError,
             subprocess.SubprocessError) as error:
         print(f"current: {error}", file=sys.stderr)
         return 1

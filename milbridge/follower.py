@@ -10,14 +10,12 @@ transient of bench/follower.sp reaches the same state in the sequencer's
 order, so its last point is given to the loop deck as .nodeset lines.
 """
 
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from milbridge import measure, nodes
-from milbridge.gmid import spiceinit_text
+from milbridge import measure, nodes, runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "follower.sp"
@@ -28,7 +26,6 @@ SETTLE_FIGURES = ("i_pd_na", "tail_vsd_mv", "pair_vsd_min_mv", "offset_c0_mv", "
 LOOP_FIGURES = ("pm_deg", "ugf_mhz", "a0_db", "pm_a1load_deg", "a0_a1load_db",
                 "pm_a2load_deg", "a0_a2load_db")
 
-INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/spice/(\w+)\.spice\s*$")
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|no convergence|could not be simulated|"
                    r"timestep too small|simulation\(s\) aborted|failed!")
@@ -69,29 +66,11 @@ print pm_deg ugf_mhz a0_db pm_a1load_deg a0_a1load_db pm_a2load_deg a0_a2load_db
 """
 
 
-class FollowerError(Exception):
+class FollowerError(runner.RunError):
     pass
 
 
 # ---------------------------------------------------------------- decks
-
-def defined_cells(netlist_text):
-    return set(nodes.subcircuits(netlist_text))
-
-
-def settle_deck(text, header, netlist, cells, root, pdk_root):
-    """bench/follower.sp with signoff's header, and its cells where signoff gives them."""
-    lines = text.splitlines()
-    if not lines or lines[0].lstrip().startswith((".", "*")):
-        raise FollowerError("the deck has no title line")
-    body = []
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match and match.group(1).lower() in cells:
-            continue
-        body.append(line.replace("$PDK_ROOT", str(pdk_root)).replace("$ROOT", str(root)))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
 
 def loop_deck(settle, state, vdd):
     """The settle deck's circuit with every node set to its settled value."""
@@ -131,49 +110,24 @@ def settled_state(path):
 
 # ---------------------------------------------------------------- bench
 
-class Bench:
-    """Runs both decks in the folder and at the corner that signoff gives."""
+def figures(run):
+    cells = set(nodes.subcircuits(pathlib.Path(run.netlist).read_text()))
+    settle = runner.command_deck(DECK.read_text(), run.header, run.netlist, cells, ROOT,
+                                 run.pdk_root)
+    values = read_printed(run.ngspice("follower_settle", settle), SETTLE_FIGURES)
 
-    def __init__(self, environ=None):
-        environ = os.environ if environ is None else environ
-        try:
-            self.header = environ["SIGNOFF_HEADER"]
-            self.netlist = environ["SIGNOFF_NETLIST"]
-            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
-            self.vdd = float(environ["SIGNOFF_VDD"])
-            self.pdk_root = environ["PDK_ROOT"]
-        except KeyError as error:
-            raise FollowerError(f"{error.args[0]} is not set; run this bench under signoff") from error
-
-    def run(self, name, deck):
-        (self.folder / ".spiceinit").write_text(spiceinit_text(self.pdk_root))
-        (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True, timeout=900)
-        text = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if result.returncode != 0:
-            raise FollowerError(f"ngspice exited {result.returncode} on {name}.sp")
-        return text
-
-
-def figures(bench):
-    cells = defined_cells(pathlib.Path(bench.netlist).read_text())
-    settle = settle_deck(DECK.read_text(), bench.header, bench.netlist, cells, ROOT, bench.pdk_root)
-    values = read_printed(bench.run("follower_settle", settle), SETTLE_FIGURES)
-
-    raw = bench.folder / RAW
+    raw = run.folder / RAW
     state = settled_state(raw)
     raw.unlink()
-    values.update(read_printed(bench.run("follower_loop", loop_deck(settle, state, bench.vdd)),
+    values.update(read_printed(run.ngspice("follower_loop", loop_deck(settle, state, run.vdd)),
                                LOOP_FIGURES))
     return values
 
 
 def main():
     try:
-        values = figures(Bench())
-    except (FollowerError, nodes.NetlistError, measure.MeasureError, OSError,
+        values = figures(runner.Run())
+    except (runner.RunError, nodes.NetlistError, measure.MeasureError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"follower: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from milbridge import current, nodes
+from milbridge import current, nodes, runner
 from milbridge.current import CurrentError
 
 DECK = """title of the deck
@@ -40,22 +40,6 @@ PERIOD = 1 / 32768
 
 
 # ---------------------------------------------------------------- decks
-
-def test_deck_takes_signoff_cells():
-    deck = current.command_deck(DECK, "/run/header.spice", "/run/cells.spice", "/project", "/pdk")
-    lines = deck.splitlines()
-    assert lines[:3] == ["title of the deck", ".include /run/header.spice", ".include /run/cells.spice"]
-    for cell in current.CELLS:
-        assert f"spice/{cell}.spice" not in deck
-    assert ".include /project/spice/inamp.spice" in lines
-    assert ".include /pdk/cells.spice" in lines
-    assert "$ROOT" not in deck and "$PDK_ROOT" not in deck
-
-
-def test_deck_needs_title():
-    with pytest.raises(CurrentError):
-        current.command_deck(".include x\n" + DECK, "h", "n", "/p", "/k")
-
 
 def test_every_deck_exists():
     for deck in current.DECKS.values():
@@ -222,6 +206,6 @@ def test_states_raw_must_be_one_point(tmp_path):
         current.states(path)
 
 
-def test_bench_needs_signoff():
-    with pytest.raises(CurrentError):
-        current.Bench(environ={})
+def test_every_deck_has_a_title():
+    for deck in current.DECKS.values():
+        runner.command_deck(deck.read_text(), "h", "n", current.CELLS, "/p", "/k")

@@ -28,20 +28,6 @@ def write_raw(path, names, table):
 
 # ---------------------------------------------------------------- decks
 
-def test_settle_deck_drops_only_the_cells_given():
-    deck = follower.settle_deck(SETTLE, "/h/header.spice", "/h/cells.spice", {"opamp"},
-                                "/project", "/kit")
-    lines = deck.splitlines()
-    assert lines[:3] == ["follower bench", ".include /h/header.spice", ".include /h/cells.spice"]
-    assert ".include /project/spice/bias.spice" in lines
-    assert not any("opamp.spice" in line for line in lines)
-
-
-def test_settle_deck_without_title_fails():
-    with pytest.raises(follower.FollowerError):
-        follower.settle_deck(".include x\n", "h", "n", set(), "/project", "/kit")
-
-
 def test_loop_deck_sets_every_node_before_its_control():
     deck = follower.loop_deck(SETTLE, {"out1": 0.6, "x1.tail": 0.95}, 1.14)
     circuit, control = deck.split(".control", 1)
@@ -107,7 +93,3 @@ def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         follower.settled_state(tmp_path / "follower.raw")
 
-
-def test_bench_outside_signoff_fails():
-    with pytest.raises(follower.FollowerError):
-        follower.Bench(environ={})

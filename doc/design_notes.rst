@@ -415,8 +415,8 @@ until a later change of the op-amp netlist made it stop at tt. Trap with a
 at slow, while gear with a 10 ns limit ran again at every corner. Both
 methods gave the same currents within 0.1 % where both ran. The bench now uses
 gear and a 10 ns limit, and a run that stops still fails it, because signoff
-takes no value from a deck whose transient stopped. The cause of these
-stops, like those of section 5.3, is not found.
+takes no value from a deck whose transient stopped. Section 5.9 gives the
+cause of these stops.
 
 5.5 Meas print-outs
 -------------------
@@ -496,7 +496,7 @@ the bench runs at that crossing and at tt, slow and fast, with the same
 times (AMP_EN 60.94 us, READY 152.49 us after PD falls). It then stopped in
 the same way at slow_hot (ss, 85 C, 1.14 V), 230.9 us into the run on a
 falling CLK edge, where it had run without the loads with the same times.
-The cause is not found. PD and CLK are now driven by kit buffers
+Section 5.9 gives the cause. PD and CLK are now driven by kit buffers
 (sg13g2_buf_1) on their own supply, as logic on the sensor chip would drive
 them, and the 10 fF loads are gone. With the routed sequencer the bench then
 runs at all six crossings with AMP_EN at 60.94 us and READY at 152.49 us
@@ -565,6 +565,122 @@ AMP_EN (us)            60.936    60.936    60.936
 READY (us)             152.49    152.49    152.49
 wall time (min)        2.8       2.3       2.3
 =====================  ========  ========  ========
+
+5.9 Cause of the time-step stops
+--------------------------------
+
+The time-step stops repeated here are NaN node voltages, not steps that the
+truncation error drives down. In the sequencer deck and the flip-flop deck
+below, ``set ngdebug`` makes ngspice report a NaN on every retry at the stop
+time, on the deck's first free node, and that node is the one that the stop
+message names. The stops of sections 5.6 to 5.8 all name such a node
+(bias_en or en in the follower bench, pd in the sequencer bench). With PD
+tied to its source the message named clk instead, and in the flip-flop deck,
+with CLK from its source, it named the flip-flop's first inner node. ngspice
+evaluates the kit's OSDI models (PSP and R3) at the last Newton iterate,
+where its own models start a retried step from a prediction. A Newton
+iteration that ends in NaN therefore spoils every shorter retry, and the
+step is cut by 8 until it is below the minimum (1.25e-20 s at a 10 ns
+limit). Another trtol, method, maximum step, gmin, rshunt or itl4 changes
+the time points or the iterates, so a run may miss the first NaN, but none
+of them recovers from one. That is why each of them moved the stop in
+sections 5.4, 5.7 and 5.8.
+
+The smallest deck that stops is one sg13g2_dfrbpq_1 with D on Q and RESET_B
+at VDD, clocked at 32.768 kHz with 10 ns edges through 1 kohm, 2 fF on Q,
+trtol 1, in a 1 ms transient from zero (``uic``). Each variant of it was run
+at three CLK phases (first edge at 2, 2.003 and 2.007 us). The sequencer
+deck is the sequencer bench of section 5.7 before its loads, with the
+synthesised netlist and its 2 fF wire estimates, and PD and CLK through 1
+kohm. Both were run by hand under the header of ``signoff sim
+crossings/milbridge.toml sequencer_cells --corner slow --at vdd=1.26``. The
+reference deck is the operating point of the tools notes (section 4), two 4
+um by 4 um PMOS diode loads on the bias cell at 1.14 V. The follower runs
+are ``signoff sim signoff/opamp.toml follower`` at slow_hv (``--corner slow
+--at vdd=1.26``), slow and tt on the bench of commit bf99205, before its
+loop deck took nodesets, and copies of their decks with the option
+changed. The table lists the attempts, each at ss and -20 C unless it says
+otherwise.
+
+==================  ===================================  =============================  =========
+Deck                Change                               Result                         Time (s)
+==================  ===================================  =============================  =========
+flip-flop           none                                 3 of 3 stopped, at 230.9,      10 to 38
+                                                         780.2 and 871.8 us
+flip-flop           ``set ngdebug``                      clk NaN on each retry          10
+flip-flop           tt, 27 C, 1.2 V                      0 of 3 stopped                 43 to 49
+flip-flop           CLK straight from its source         1 of 3 stopped, on x1.net12    10 to 48
+flip-flop           1 fF on the seven stack nodes        0 of 3 stopped                 39 to 43
+flip-flop           ``cshunt`` 0.01 fF                   2 of 3 stopped                 4 to 37
+flip-flop           ``cshunt`` 0.1 fF                    0 of 3 stopped                 35 to 36
+sequencer           none                                 stopped at 200.37 us on pd     43
+sequencer           PD tied to its source                stopped at 169.85 us on clk    42
+sequencer           PD low from the start, ngdebug       pd NaN on each retry, stopped  35
+                                                         at 169.85 us
+sequencer           routed netlist                       ran                            62
+sequencer           four CLK phases                      2 of 4 stopped                 45 to 61
+sequencer           ``cshunt`` 1 fF, four CLK phases     1 of 4 stopped                 48 to 66
+follower, slow_hv   none                                 AC operating point stopped     1231
+follower, slow_hv   AC operating point alone, from zero  converged                      188
+follower, slow_hv   ``cshunt`` 0.1 fF                    converged, 79.20 deg           524
+follower, slow_hv   ``cshunt`` 1 fF                      converged, 78.83 deg           500
+follower, slow      none                                 AC operating point stopped     1237
+follower, slow      ``cshunt`` 1 fF                      converged, 78.29 deg           537
+follower, tt        none                                 74.58 deg, 1.2466 MHz          390
+follower, tt        ``cshunt`` 1 fF                      74.14 deg, 1.2453 MHz          384
+reference           none                                 NaN in gmin stepping, fell     1.8
+                                                         back to a transient
+reference           ``noopiter``, ``klu`` or             converged by gmin stepping     0.3 to 0.5
+                    ``pivtol`` 1e-15
+reference           ideal R_S and ``noopiter``           fell back to a transient       1.7
+reference           ``rshunt`` 1e10 ohm                  converged by source stepping   1.1
+reference           ``rshunt`` 1e12 ohm                  fell back to a transient       1.5
+reference           ``cshunt`` 1 fF                      fell back to a transient       1.1
+==================  ===================================  =============================  =========
+
+The flip-flop stops at slow and not at tt, and capacitance on its inner
+nodes removes the stop, so in that deck the first NaN comes from a Newton
+step at a series-stack node that device capacitance alone holds. In the
+sequencer deck the same capacitance did not help, and what starts the NaN
+there is not found. The cause of the stops is in the simulator and the kit's
+models, not in a node of the macro, since one kit cell shows it.
+ngspice's ``cshunt=1e-15``, 1 fF from every node to ground, removes the stop
+of the follower's AC operating point at slow and slow_hv and moves the
+margin at tt from 74.58 to 74.14 degrees. It is not a general cure. It did
+not lower the stop rate of the sequencer deck, the sequencer bench still
+stopped with it at a longer step, and with it in both configurations the
+current bench at slow (``signoff sim signoff/milbridge.toml current
+--corner slow``, 158 s) stopped in its sequencer run at 200.37 us, where it
+runs without it (167 s). So no bench uses it. The follower bench avoids
+the fallback instead, since its loop deck starts from the settled
+transient's node voltages (section 5.6).
+
+The operating-point failures show the same NaN, in Newton and in gmin
+stepping. Capacitance does not act on an operating point, and the only
+option that cleared the reference deck, ``rshunt`` at 1e10 ohm, puts 100 pS
+on every node, far above the leakage that the power-down rows measure, so it
+is not used. The operating-point failures stay unsolved. The table gives
+each workaround and whether it stays.
+
+=============================================  =======  ==========================================
+Workaround                                     Status   Run
+=============================================  =======  ==========================================
+Start from power-down and read at 790 us       stays    reference deck with ``cshunt`` 1 fF, which
+(gain, headroom and trim decks)                         still fails its operating point
+Rerun at 0.5 us and 0.25 us after a stop       stays    sequencer deck with ``cshunt`` 1 fF, which
+(trim decks, model bench)                               still stopped in 1 of 4 CLK phases
+Rerun of the current bench at trtol 7          gone     the split current bench runs once at
+(section 5.8)                                           trtol 1, and at slow it ran (167 s)
+10 ns step in the sequencer bench              stays    sequencer bench at slow_hv with ``cshunt``
+                                                        1 fF, which ran at 10 ns (74 s, AMP_EN
+                                                        60.94 us and READY 152.49 us after PD) and
+                                                        stopped at 124.1 us with a 20 ns step and
+                                                        at 108.8 us with a 100 ns step
+Ramped 200 us fallback of the follower's AC    gone     the loop deck starts from the settled
+operating point                                         transient at every corner and crossing,
+                                                        slow_hv included (section 5.6)
+slow_hv follower row in signoff/pending        dropped  follower at slow_hv, 78.63 deg
+=============================================  =======  ==========================================
 
 6 Records outside CI
 ====================

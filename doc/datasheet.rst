@@ -57,9 +57,6 @@ it. The runs are:
      - ``make linearity``, the model's gain error at 41 inputs per corner
    * - spectrum
      - ``make noise-spectrum``, the input-noise spectrum at tt
-   * - model
-     - ``signoff sim signoff/milbridge.toml model --corner C`` at tt, slow
-       and fast, on commit 9394524
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
 passives) and fast (ff, 1.26 V, 85 C, best-case passives).
@@ -198,24 +195,24 @@ one corner gives that corner alone.
      - CI
    * - Wake-up (us)
      - PD falling to VOUT within 0.5 %
-     - 82.8
-     - 90.0
-     - 97.7
+     - 82.9
+     - 90.3
+     - 98.0
      - 300 or less
      - extracted
      - CI
    * - READY less VOUT settled (us)
      - PD falling 100 ns after a CLK edge
-     - 54.8
-     - 62.5
-     - 69.7
+     - 54.5
+     - 62.2
+     - 69.6
      - 0 or more
      - extracted
      - CI
    * - Active current (uA)
      - READY high, zero input, bridge excluded, tt
      -
-     - 9.24
+     - 9.23
      -
      - 12 or less
      - extracted
@@ -224,23 +221,23 @@ one corner gives that corner alone.
      - PD high, fast (ff, 1.26 V, 85 C)
      -
      -
-     - 158.5
+     - 128.0
      - 200 or less
      - extracted
      - CI
    * - Offset after trim (mV)
      - 27 C, 1.2 V, 20 mismatch samples
-     - -0.345
+     - -0.326
      -
-     - +0.292
+     - +0.315
      - within 0.5
      - extracted
      - CI
    * - Phase margin, A1 loop (deg)
      - feedback 31/32, in place
-     - 98.5
-     - 106.6
-     - 113.8
+     - 100.0
+     - 108.2
+     - 114.5
      - 55 or more
      - extracted
      - CI
@@ -254,9 +251,9 @@ one corner gives that corner alone.
      - CI
    * - Phase margin, follower (deg)
      - op-amp alone, unity gain, 2 pF
-     - 68.4
-     - 75.5
-     - 80.3
+     - 67.3
+     - 74.6
+     - 79.5
      - 55 or more
      - extracted
      - CI core
@@ -323,7 +320,7 @@ one corner gives that corner alone.
      - 0.77
      - within 15
      - model
-     - model
+     - CI
    * - Model settling error after AMP_EN (%)
      - model against transistors
      - 1.66
@@ -331,7 +328,7 @@ one corner gives that corner alone.
      - 2.93
      - within 15
      - model
-     - model
+     - CI
 
 5 Timing and acquisition
 ========================
@@ -368,9 +365,9 @@ after a rising CLK edge, the slowest phase for AMP_EN.
      - 60.9
      -
    * - Wake-up, PD falling to VOUT within 0.5 % (us)
-     - 90.0
-     - 97.7
-     - 82.8
+     - 90.3
+     - 98.0
+     - 82.9
      - 300
    * - READY after PD falling (us)
      - 152.5
@@ -426,19 +423,19 @@ op-amp.
      - 0.657
      -
    * - Untrimmed offset sigma at code 16 (mV)
-     - 0.79
+     - 1.35
      - 1.08
      -
    * - Offset after trim (mV)
-     - -0.345 to +0.292
+     - -0.326 to +0.315
      - -0.345 to +0.350
      - within 0.5
    * - Codes chosen
-     - 14 to 18
+     - 12 to 20
      - 11 to 20
      -
    * - Trimmed drift from -20 C to 85 C (uV/C)
-     - -4.7 to +6.7
+     - -10.5 to +10.0
      - -12.1 to +11.1
      -
 
@@ -472,12 +469,16 @@ At tt the spectrum is white at 97.8 nV/rtHz above a 1/f corner of 2.68 kHz
 8 Currents
 ==========
 
-The current bench powers each block from its own ammeter, drives PD and CLK
-from kit buffers (sg13g2_buf_1), holds PD high for four CLK periods, then
-wakes the macro and averages the supply current over two whole periods with
-READY high. The sequencer is the routed netlist of section 9 with its fill
-cells. At slow the figures come from the bench's second run, at trtol 7,
-after the first stopped on an ngspice time step (design notes, section 5.8).
+The current bench makes three runs at each corner, each block on its own
+ammeter. The power-down figures come from the whole macro held in
+power-down with CLK running, averaged over two CLK periods, with PD and CLK
+from kit buffers
+(sg13g2_buf_1) and the sequencer as the routed netlist of section 9 with its
+fill cells. The active current is the sum of two separate transistor runs:
+the reference, the amplifier and the excitation switch awake at zero input,
+and the sequencer's kit cells after waking, switching at 32.768 kHz with
+READY high. In that run AMP_EN and READY must each come within a quarter CLK
+period of the second and fifth CLK edge after PD falls, or the bench fails.
 The table gives the currents (extracted op-amp, run CI).
 
 .. list-table::
@@ -489,17 +490,29 @@ The table gives the currents (extracted op-amp, run CI).
      - slow
      - fast
    * - Active, READY high, bridge excluded (uA)
-     - 9.24
+     - 9.23
      - 6.94
-     - 13.28
+     - 13.25
+   * - of which the reference (uA)
+     - 0.58
+     - 0.45
+     - 0.77
+   * - of which the amplifier (uA)
+     - 8.65
+     - 6.49
+     - 12.37
+   * - of which the sequencer (uA)
+     - 0.004
+     - 0.002
+     - 0.105
    * - Power-down, total (nA)
-     - 3.80
-     - 0.42
-     - 158.5
+     - 3.29
+     - 0.39
+     - 128.0
    * - of which the sequencer (nA)
-     - 2.22
-     - 0.16
-     - 115.7
+     - 1.69
+     - 0.13
+     - 84.8
    * - of which the reference (nA)
      - 0.92
      - 0.22
@@ -509,14 +522,14 @@ The table gives the currents (extracted op-amp, run CI).
      - 0.0006
      - 9.06
    * - of which the amplifier (nA)
-     - 0.54
+     - 0.56
      - 0.04
-     - 27.7
+     - 28.1
 
 The specification holds the active current at tt (12 uA) and the power-down
 current at fast (200 nA). With PD high, EXC stays below 0.1 mV, VOUT within
-0.01 mV of VREF and no listed internal node more than 50 mV from its
-power-down rail at every corner.
+0.01 mV of VREF, and none of the 386 nodes of the macro, read from its
+netlists, is more than 50 mV from its power-down rail at any corner.
 
 9 Area
 ======
@@ -554,8 +567,8 @@ The table gives the areas.
    * - Sequencer die, 87.36 um by 94.50 um (flow.die_area_um2)
      - 8256
      - run CI
-   * - Sequencer cells, 18 cells and 210 fill cells
-     - 259 and 2789
+   * - Sequencer cells, 12 cells and 204 fill cells
+     - 218 and 2830
      - run CI
    * - Whole macro, estimate
      - about 52000
@@ -568,7 +581,7 @@ the schematics) times 4.3, the ratio of drawn area to device area of the
 op-amp core. Routing between the blocks is not counted.
 
 The routed sequencer has a worst setup slack of 30516 ns at slow and a worst
-hold slack of 0.126 ns at fast, with 5 % derate, and no routing violation
+hold slack of 0.130 ns at fast, with 5 % derate, and no routing violation
 (flow bench, run CI).
 
 10 Model
@@ -581,7 +594,7 @@ resistor ratios, the common mode, the trim string's drop, the pair's gm/ID,
 the .noise spectrum, the reference's start-up, the op-amps' slew, and the
 crossover and phase margin of the gain-of-32 loop, and the op-amps' enable.
 The same bench then simulates the whole macro waking up. The table compares
-the two (run model).
+the two (run CI).
 
 .. list-table::
    :header-rows: 1
@@ -654,14 +667,15 @@ set mostly by the current that Rb draws from A1's output.
 
 CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
 line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
-on commit 35a0a72 (66 minutes, exit 0) were:
+on commit 43c5b52 were as below. The whole .ci/run took 27.4 minutes of wall
+time on 8 cores and 2.19 hours of CPU time, and exited 0.
 
 ::
 
    SIGNOFF PASS milbridge: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
 
-Every row of the specification and of the project was met (spec 28 of 28
+Every row of the specification and of the project was met (spec 29 of 29
 items in signoff/milbridge.toml, 2 of 2 in signoff/opamp.toml), and every
 planted fault was caught. signoff/pending, which CI prints, still holds the
 project's own items below, each with its reason. None of them is a row that
@@ -685,6 +699,6 @@ signoff judges.
 
 Four planted faults are run by CI, each a patch to a copy of the project
 that a met row must catch: the Rd string one unit short (gain row), two of
-the four R_S segments of the reference bypassed (trimmed-offset row), two
+the four R_S segments of the reference bypassed (active-current row), two
 trim taps swapped in the layout script (LVS of the drawn core) and READY one
 state early in the sequencer (logic bench).

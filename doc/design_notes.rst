@@ -545,25 +545,25 @@ fifth rising edge after PD falls. Each run is made once, and a time-step
 stop or any other ngspice error fails the bench. The floating check reads
 every node of the macro from the netlists, takes its voltage from the
 power-down run's operating point and prints how many nodes it checked
-(392). The kit cells' inner stack nodes are printed apart
+(386). The kit cells' inner stack nodes are printed apart
 (pd_cell_nodes_away), since they sit between off devices in series and drive
 no gate. Before the split, a copy of the whole-macro deck with a 0.5 us
 step stopped at 139.3 us at tt on node pd, at a falling CLK edge after PD
 fell, which is why the macro is not run awake on transistors here.
 
-The table below gives the three runs at each corner (``signoff sim
-signoff/milbridge.toml current``, the op-amps extracted).
+The table below gives the three runs at each corner (the current bench in
+.ci/run on commit 43c5b52, the op-amps extracted). Each corner took 2.2 to
+2.5 minutes of wall time in ``signoff sim``.
 
 =====================  ========  ========  ========
 Figure                 tt        slow      fast
 =====================  ========  ========  ========
-i_pd_na                3.818     0.418     128.0
-pd_nodes_checked       392       392       392
+i_pd_na                3.285     0.386     128.0
+pd_nodes_checked       386       386       386
 floating_nodes         0         0         0
-i_active_ua            9.236     6.940     13.25
+i_active_ua            9.233     6.938     13.25
 AMP_EN (us)            60.936    60.936    60.936
 READY (us)             152.49    152.49    152.49
-wall time (min)        2.8       2.3       2.3
 =====================  ========  ========  ========
 
 5.9 Cause of the time-step stops

@@ -53,14 +53,15 @@ The first review found five faults.
      - Decap and flow cells in the sequencer. Decap fill and a 100 um core
        would leak over 500 nA at fast, 85 C.
      - serious
-     - Sequencer kept small (three flip-flops, seven gates, four output
-       buffers) with no decap cell. Its clock is held high by PD.
-     - The flow (``make flow``) places fill cells only, 210 of them with no
+     - Sequencer kept small (three flip-flops, seven gates, output
+       buffers on EXC_ONB and READY alone, no clock tree) with no decap
+       cell. Its clock is held high by PD.
+     - The flow (``make flow``) places fill cells only, 204 of them with no
        decap, on a core of 53.76 um by 56.70 um. The current bench at fast
-       with the routed netlist: i_pd_seq_na 115.7 against the 100 nA share,
-       i_pd_na 158.5 against 200 nA (``signoff sim signoff/milbridge.toml
-       current --corner fast``). The flow bench's rows flow_setup,
-       flow_hold and flow_route are met.
+       with the routed netlist: i_pd_seq_na 84.8 against the 100 nA share,
+       i_pd_na 128.0 against 200 nA (.ci/run on commit 43c5b52, design
+       notes, section 4.2).
+       The flow bench's rows flow_setup, flow_hold and flow_route are met.
    * - DR4
      - Common-mode error in the function rows. At slow the switch's drop
        puts the bridge's common mode 61 mV below VREF, and A1 refers
@@ -178,7 +179,9 @@ op-amp core was drawn.
      - row pm_follower of the op-amp's own configuration, on the extracted
        op-amp at every corner: 75.5, 80.3 and 68.4 degrees at tt, slow and fast,
        at 4.32, 3.24 and 6.19 uA (signoff sim signoff/milbridge.toml
-       follower --corner C, extracted op-amp).
+       follower --corner C, extracted op-amp). With the well diode of LR4 the
+       margins are 74.58, 79.49 and 67.28 degrees (signoff/opamp.toml in
+       .ci/run on commit 43c5b52).
 
 4 Review of the changed plan
 ============================
@@ -235,8 +238,8 @@ repairs.
 The drawn op-amp, the model, the routed sequencer and the datasheet were
 reviewed by reading the netlists, the layout script, the benches and the
 model, and by short simulations. The review found three moderate cases and
-one minor case, all repaired. Figures are from the runs that the last column
-names, with the op-amp extracted.
+one minor case, all repaired. Figures are from the benches that the last
+column names, in .ci/run on commit 43c5b52, with the op-amp extracted.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +261,10 @@ names, with the op-amp extracted.
        header. The floating check takes every node of the macro from the
        netlists. Design notes, sections 1.6 and 1.11.
      - current bench at tt, slow and fast: floating_nodes 0 of 386 nodes
-       checked (pd_nodes_checked), row pd_floating. Without the pull-down
-       the same check flags both op-amps' vddt at 0.178 V at slow.
+       checked (pd_nodes_checked), row pd_floating. On a copy without
+       the pull-down the same check flags both op-amps' vddt at 0.178 V at
+       slow (``signoff sim signoff/milbridge.toml current --corner
+       slow``).
    * - LR2
      - The current bench's READY guard accepted READY anywhere within half
        a CLK period of the fifth edge, AMP_EN was not checked, and the

@@ -47,25 +47,27 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 | Figure | Specification | tt | slow | fast | View |
 |---|---|---|---|---|---|
 | Gain error, -10 mV to +10 mV | within 2 % | -0.14 % | -0.12 % | -0.26 % | extracted |
-| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 90.0 us | 97.7 us | 82.8 us | extracted |
-| Wake-up from the model | within 15 % of the transistors | -3.26 % | -4.59 % | -2.09 % | model |
-| READY after VOUT settled | 0 us or more | 62.5 us | 54.8 us | 69.7 us | extracted |
+| Wake-up, PD to VOUT within 0.5 % | 300 us or less | 90.3 us | 98.0 us | 82.9 us | extracted |
+| Wake-up from the model | within 15 % of the transistors | +0.69 % | +0.62 % | +0.77 % | model |
+| Model's settling after AMP_EN | within 15 % of the transistors (project row) | +2.13 % | +1.66 % | +2.93 % | model |
+| READY after VOUT settled | 0 us or more | 62.2 us | 54.5 us | 69.6 us | extracted |
 | VOUT error at +full scale, whole macro | within 2 % | -0.15 % | -0.15 % | -0.24 % | extracted |
 | Acquisition of a discharged 2 pF sampler | 20 us or less | 12.8 us | 16.8 us | 9.4 us | extracted |
 | Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | extracted |
-| Active current, READY high | 12 uA or less at tt | 9.24 uA | 6.94 uA | 13.28 uA | extracted |
-| Power-down current | 200 nA or less at fast | 3.80 nA | 0.42 nA | 158.5 nA | extracted |
+| Active current, READY high, sum of separate runs | 12 uA or less at tt | 9.23 uA | 6.94 uA | 13.25 uA | extracted |
+| Power-down current | 200 nA or less at fast | 3.29 nA | 0.39 nA | 128.0 nA | extracted |
+| Sequencer's share of the power-down current | 100 nA or less at fast | 1.69 nA | 0.13 nA | 84.8 nA | routed |
 | Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted |
 | Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted |
-| Phase margin, A1 loop | 55 deg or more | 106.6 deg | 113.8 deg | 98.5 deg | extracted |
+| Phase margin, A1 loop | 55 deg or more | 108.2 deg | 114.5 deg | 100.0 deg | extracted |
 | Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
-| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 75.5 deg | 80.3 deg | 68.4 deg | extracted (signoff/opamp.toml) |
+| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 74.6 deg | 79.5 deg | 67.3 deg | extracted (signoff/opamp.toml) |
 | Reference start-up | 30 us or less | 7.4 us | 12.8 us | 7.5 us | schematic |
-| Offset after trim, 20 samples | within 0.5 mV | -0.345 to +0.292 mV | | | extracted |
-| Untrimmed offset sigma, 20 samples | reported | 0.79 mV | | | extracted |
-| Trimmed drift, -20 C to 85 C, 20 samples | reported | -4.7 to +6.7 uV/C | | | extracted |
+| Offset after trim, 20 samples | within 0.5 mV | -0.326 to +0.315 mV | | | extracted |
+| Untrimmed offset sigma, 20 samples | reported | 1.35 mV | | | extracted |
+| Trimmed drift, -20 C to 85 C, 20 samples | reported | -10.5 to +10.0 uV/C | | | extracted |
 | Input noise, 1 Hz to 1 kHz, .noise | 15 uVrms or less (stretch) | 13.65 uVrms | | | extracted |
-| Sequencer setup slack at slow, hold slack at fast, 5 % derate | 0 ns or more | | 30516 ns | 0.126 ns | routed |
+| Sequencer setup slack at slow, hold slack at fast, 5 % derate | 0 ns or more | | 30516 ns | 0.130 ns | routed |
 | Sequencer routing violations | none | 0 | | | routed |
 | Sequencer testbench failures | none | 0 | | | RTL |
 | Area of the drawn op-amp core | reported | 10474 um2 | | | drawn (signoff/opamp.toml) |
@@ -73,12 +75,13 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-On commit 35a0a72, .ci/run on a clean clone ended both runs with SIGNOFF
-PASS (signoff/milbridge.toml: spec 28 of 28 items, the three planted faults
-caught; signoff/opamp.toml: DRC, LVS, extraction, the follower row and the
-planted layout fault). signoff/pending, which CI prints, names what stays
-open with its reason: A1's in-place gain against the plan's budget, the
-follower's margin at one crossing outside CI, and the kit-rule script not
+On commit 43c5b52, .ci/run on a clean clone with an empty HOME ended both
+runs with SIGNOFF PASS (signoff/milbridge.toml: spec 29 of 29 items, the
+three planted faults caught; signoff/opamp.toml: DRC, LVS, extraction, the
+follower row and the planted layout fault) in 27.4 minutes of wall time on
+8 cores and 2.19 hours of CPU time, which .ci/run prints at its end.
+signoff/pending, which CI prints, names what stays open with its reason:
+A1's in-place gain against the plan's budget, and the kit-rule script not
 written by decision.
 
 ## Use
@@ -125,7 +128,7 @@ The sources are laid out as follows.
 | spice/ | bias, opamp, exc_switch, inamp and milbridge subcircuits, with the scripts that type out the regular parts (opamp_trim.py, inamp_gain.py) |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | bench/ | ngspice decks, one per bench |
-| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
+| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the current bench with its floating check (current.py, nodes.py), the follower bench (follower.py), the sequencer's leakage by kit cell (cell_leakage.py), the command benches' ngspice runs (runner.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
 | layout/ | opamp.py, the KLayout script that draws the op-amp core from the kit's PCells (make layout) |
 | flow/ | the sequencer's Yosys script, ORFS configuration, SDC, hooks and run script, and the converter of the routed netlist to SPICE (routed_spice.py) |
 | signoff/ | the configurations (milbridge.toml for the macro, opamp.toml for the drawn core), the copy of the locked rows, and the pending list |

@@ -87,11 +87,10 @@ xrl3    out3   ref    0      rppd w=0.5u l=6290u
 xcl3    out3   0      cap_cmim w=36.5u l=36.5u
 
 * At ss and -20 C Newton fails with the circuit enabled, and ngspice's
-* transient fallback from zero failed or ran for over 12 minutes with the
-* reference's standing start-up; a transient from zero with the enables
-* high stopped on a vanishing time step. So, as in the gain bench, every
-* transient starts from the powered-down operating point, which converges,
-* and DC figures are read at its end. The loop gain comes last.
+* transient fallback from zero failed or ran for over 12 minutes. So, as in
+* the gain bench, the transient starts from the powered-down operating
+* point, which converges. milbridge/follower.py runs the loop gain in a
+* second deck that starts from this transient's last point.
 .control
 set filetype=binary
 save all

@@ -50,13 +50,16 @@ it. The runs are:
    * - CI core
      - ``signoff run signoff/opamp.toml`` in the same .ci/run
    * - mismatch
-     - ``make mismatch``, the trim bench over 100 fixed-seed samples at tt
+     - ``make mismatch``, the trim bench over 100 fixed-seed samples at tt,
+       on commit 10d45fd
    * - figures
-     - ``make figures``, the wake-up and trim plots
+     - ``make figures``, the wake-up and trim plots, on commit 10d45fd
    * - linearity
-     - ``make linearity``, the model's gain error at 41 inputs per corner
+     - ``make linearity``, the model's gain error at 41 inputs per corner,
+       on commit 10d45fd
    * - spectrum
-     - ``make noise-spectrum``, the input-noise spectrum at tt
+     - ``make noise-spectrum``, the input-noise spectrum at tt, on commit
+       10d45fd
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, worst-case
 passives) and fast (ff, 1.26 V, 85 C, best-case passives).
@@ -424,22 +427,25 @@ op-amp.
      -
    * - Untrimmed offset sigma at code 16 (mV)
      - 1.35
-     - 1.08
+     - 1.13
      -
    * - Offset after trim (mV)
      - -0.326 to +0.315
-     - -0.345 to +0.350
+     - -0.337 to +0.315
      - within 0.5
    * - Codes chosen
      - 12 to 20
-     - 11 to 20
+     - 12 to 20
      -
    * - Trimmed drift from -20 C to 85 C (uV/C)
      - -10.5 to +10.0
-     - -12.1 to +11.1
+     - -12.0 to +10.6
      -
 
-No sample of either run misses the 0.5 mV limit. The correction is
+No sample of either run misses the 0.5 mV limit. Twenty samples give a
+rough sigma, and the trim rail's pull-down and the well diodes changed the
+fixed-seed draw of every sample, which moved the 20-sample sigma from
+0.79 mV to 1.35 mV, while 100 samples give 1.13 mV. The correction is
 proportional to the tail current, which the reference makes PTAT, so a
 trimmed part drifts by its correction over temperature.
 
@@ -645,7 +651,7 @@ swinging to about 1.0 V and back, and the loop settles from the level at
 that turn. The wake-up step does not slew, because it is far below the slew
 rate times the loop's time constant. After AMP_EN the model reads 1.7 % to
 2.9 % longer than the transistors. The model's untrimmed sigma counts only
-the pairs and the mirrors, so it is below the 1.08 mV of 100 mismatch
+the pairs and the mirrors, so it is below the 1.13 mV of 100 mismatch
 samples.
 
 .. figure:: figures/gain_error.png
@@ -655,7 +661,7 @@ samples.
    41 inputs, with the transistor points at +-5 mV and +-10 mV, at tt, slow
    and fast (milbridge/model_records.py, run linearity).
 
-Over full scale the model's gain error lies within -0.185 % to -0.175 % at tt,
+Over full scale the model's gain error lies within -0.185 % to -0.174 % at tt,
 -0.153 % to -0.144 % at slow and -0.362 % to -0.317 % at fast, while the
 transistor points lie within -0.144 % to -0.135 %, -0.124 % to -0.114 % and
 -0.275 % to -0.249 % (run linearity). The model reads 0.03 to 0.08 points more

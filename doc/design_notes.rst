@@ -690,22 +690,26 @@ slow_hv follower row in signoff/pending        dropped  follower at slow_hv, 78.
 
 `make mismatch` runs the trim bench over 100 fixed-seed mismatch samples at
 tt (`signoff sim signoff/milbridge.toml trim --corner tt --samples 100`),
-with the extracted op-amp and the other blocks on the schematic. It printed:
+with the extracted op-amp and the other blocks on the schematic. On commit
+10d45fd it printed the table below, in 33 minutes on 8 cores.
 
 =====================================  ======================  =====
 Figure, 100 samples                    Range                   Sigma
 =====================================  ======================  =====
-untrimmed offset at code 16 (mV)       -3.007 to +2.961        1.08
-trimmed offset (mV)                    -0.345 to +0.350        0.192
-trim code chosen                       11 to 20                1.69
-span, code 0 less code 31 (mV)         18.33 to 23.11          1.01
-step (mV)                              0.591 to 0.746          0.033
-trimmed drift, -20 C to 85 C (uV/C)    -12.1 to +11.1          4.55
+untrimmed offset at code 16 (mV)       -2.674 to +2.624        1.13
+trimmed offset (mV)                    -0.337 to +0.315        0.174
+trim code chosen                       12 to 20                1.71
+span, code 0 less code 31 (mV)         18.59 to 23.06          1.01
+step (mV)                              0.600 to 0.744          0.033
+trimmed drift, -20 C to 85 C (uV/C)    -12.0 to +10.6          4.86
 =====================================  ======================  =====
 
-No sample misses the 0.5 mV limit of the trimmed offset; the worst is
-sample 27 at +0.350 mV. Without mismatch the step is 0.657 mV and the span
-20.36 mV. The 0.82 mV sigma of the first cut came from 20 samples.
+No sample misses the 0.5 mV limit of the trimmed offset. The worst is
+sample 62 at -0.337 mV. Without mismatch the step is 0.657 mV and the span
+20.36 mV. Before the trim rail's pull-down and the well diodes were added,
+the same run gave a sigma of 1.08 mV and a worst trimmed offset of
++0.350 mV. The added devices change the fixed-seed draw of every sample.
+The 0.82 mV sigma of the first cut came from 20 samples.
 
 6.2 Crossings of the ranges
 ---------------------------
@@ -833,11 +837,11 @@ in-place gain is read with VREF driven and is then set mostly by the current
 that Rb draws from OUT1 (section 1.10). An op-amp model split into an
 intrinsic gain and an output-current term would close the gap.
 
-``make linearity`` (4.1 minutes, three corners at once) gives the model's
-gain error at 41 inputs from -10 mV to +10 mV: -0.185 % to -0.175 % at tt,
+``make linearity`` (3.8 minutes, three corners at once) gives the model's
+gain error at 41 inputs from -10 mV to +10 mV: -0.185 % to -0.174 % at tt,
 -0.153 % to -0.144 % at slow and -0.362 % to -0.317 % at fast, beside
 transistor points at +-5 mV and +-10 mV of -0.144 % to -0.135 %, -0.124 % to
--0.114 % and -0.275 % to -0.249 %. ``make noise-spectrum`` (3.4 minutes)
+-0.114 % and -0.275 % to -0.249 %. ``make noise-spectrum`` (3.0 minutes)
 fits 97.77 nV/rtHz of white noise with a 2676 Hz flicker corner at tt. The
 fit is within 0.1 % of .noise up to 10 kHz and within 2.4 % up to 100 kHz.
 

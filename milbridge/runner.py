@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 
+from milbridge import measure, nodes
 from milbridge.gmid import spiceinit_text
 
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/spice/(\w+)\.spice\s*$")
@@ -54,3 +55,66 @@ class Run:
         if result.returncode != 0:
             raise RunError(f"ngspice exited {result.returncode} on {name}.sp")
         return text
+
+
+# ---------------------------------------------------------------- settled starts
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|no convergence|could not be simulated|"
+                   r"timestep too small|simulation\(s\) aborted|failed!")
+
+
+def read_printed(text, names):
+    """Figures that a run printed as name = number; an error or a missing figure fails."""
+    if ERROR.search(text):
+        raise RunError("the run reported an error or a failed measure")
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise RunError(f"{match.group(1)} was printed twice")
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def settled_state(path):
+    """Node voltages at the transient's last point."""
+    names, table = measure.read_raw(path)
+    if table.shape[0] < 2:
+        raise RunError(f"{path.name} holds no transient")
+    return measure.state_at(names, table, table[-1, 0])
+
+
+def nodeset_deck(settle, state, control):
+    """The settle deck's circuit with every node set to its settled value."""
+    start = re.search(r"(?im)^\s*\.control\b", settle)
+    if not start:
+        raise RunError("the settle deck has no .control block")
+    if not state:
+        raise RunError("no settled node voltage to start from")
+    nodesets = "\n".join(f".nodeset v({node})={value:.12g}" for node, value in sorted(state.items()))
+    return settle[:start.start()] + nodesets + "\n\n" + control
+
+
+def settled_ac(run, deck, name, settle_figures, control, ac_figures):
+    """A settle deck that writes NAME.raw, then AC decks started from its last point.
+
+    At ss and -20 C Newton finds no operating point for the enabled amplifier
+    from scratch, and ngspice's transient fallback from zero can stop on a
+    vanishing time step. The settle deck reaches the same state from the
+    powered-down operating point, in the sequencer's order.
+    """
+    cells = set(nodes.subcircuits(pathlib.Path(run.netlist).read_text()))
+    settle = command_deck(deck.read_text(), run.header, run.netlist, cells, ROOT, run.pdk_root)
+    values = read_printed(run.ngspice(f"{name}_settle", settle), settle_figures)
+    raw = run.folder / f"{name}.raw"
+    state = settled_state(raw)
+    raw.unlink()
+    ac = nodeset_deck(settle, state, control)
+    values.update(read_printed(run.ngspice(f"{name}_ac", ac), ac_figures))
+    return values

@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_follower.py  follower bench decks and readers
+# test_settled.py  settled starts of the follower and loop benches
 # ---------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from milbridge import follower, measure
+from milbridge import follower, loop, measure, runner
 
 SETTLE = """follower bench
 .include $ROOT/spice/bias.spice
@@ -29,7 +29,8 @@ def write_raw(path, names, table):
 # ---------------------------------------------------------------- decks
 
 def test_loop_deck_sets_every_node_before_its_control():
-    deck = follower.loop_deck(SETTLE, {"out1": 0.6, "x1.tail": 0.95}, 1.14)
+    deck = runner.nodeset_deck(SETTLE, {"out1": 0.6, "x1.tail": 0.95},
+                               follower.LOOP_CONTROL.format(vdd="1.14"))
     circuit, control = deck.split(".control", 1)
     assert ".nodeset v(out1)=0.6" in circuit
     assert ".nodeset v(x1.tail)=0.95" in circuit
@@ -38,36 +39,36 @@ def test_loop_deck_sets_every_node_before_its_control():
 
 
 def test_loop_deck_needs_a_control_block_and_a_state():
-    with pytest.raises(follower.FollowerError):
-        follower.loop_deck(SETTLE.replace(".control", "* no control"), {"out1": 0.6}, 1.2)
-    with pytest.raises(follower.FollowerError):
-        follower.loop_deck(SETTLE, {}, 1.2)
+    with pytest.raises(runner.RunError):
+        runner.nodeset_deck(SETTLE.replace(".control", "* no control"), {"out1": 0.6}, "")
+    with pytest.raises(runner.RunError):
+        runner.nodeset_deck(SETTLE, {}, "")
 
 
 # ---------------------------------------------------------------- printed figures
 
 def test_printed_figures_are_read():
     text = "pm1                 =  7.457973e+01\npm_deg = 7.457973e+01\nugf_mhz = 1.2466e+00\n"
-    assert follower.read_printed(text, ("pm_deg", "ugf_mhz")) == {"pm_deg": 74.57973,
+    assert runner.read_printed(text, ("pm_deg", "ugf_mhz")) == {"pm_deg": 74.57973,
                                                                   "ugf_mhz": 1.2466}
 
 
 def test_missing_figure_fails():
-    with pytest.raises(follower.FollowerError):
-        follower.read_printed("pm_deg = 74.5\n", ("pm_deg", "ugf_mhz"))
+    with pytest.raises(runner.RunError):
+        runner.read_printed("pm_deg = 74.5\n", ("pm_deg", "ugf_mhz"))
 
 
 def test_figure_printed_twice_fails():
-    with pytest.raises(follower.FollowerError):
-        follower.read_printed("pm_deg = 74.5\npm_deg = 75.0\n", ("pm_deg",))
+    with pytest.raises(runner.RunError):
+        runner.read_printed("pm_deg = 74.5\npm_deg = 75.0\n", ("pm_deg",))
 
 
 @pytest.mark.parametrize("error", ["Error: Transient op failed, timestep too small",
                                    "meas ac pm1 failed!",
                                    "Error: The operating point could not be simulated successfully."])
 def test_run_with_an_error_fails(error):
-    with pytest.raises(follower.FollowerError):
-        follower.read_printed(f"pm_deg = 74.5\n{error}\n", ("pm_deg",))
+    with pytest.raises(runner.RunError):
+        runner.read_printed(f"pm_deg = 74.5\n{error}\n", ("pm_deg",))
 
 
 # ---------------------------------------------------------------- settled state
@@ -79,17 +80,34 @@ def test_state_is_the_last_point(tmp_path):
              [250e-6, 0.57, 0.91, 0.4, -3e-6],
              [560e-6, 0.60, 0.93, 0.5, -3.2e-6]]
     write_raw(path, names, table)
-    assert follower.settled_state(path) == pytest.approx({"out1": 0.60, "x1.tail": 0.93})
+    assert runner.settled_state(path) == pytest.approx({"out1": 0.60, "x1.tail": 0.93})
 
 
 def test_state_of_one_point_fails(tmp_path):
     path = tmp_path / "follower.raw"
     write_raw(path, ["time", "v(out1)"], [[0.0, 0.6]])
-    with pytest.raises(follower.FollowerError):
-        follower.settled_state(path)
+    with pytest.raises(runner.RunError):
+        runner.settled_state(path)
 
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        follower.settled_state(tmp_path / "follower.raw")
+        runner.settled_state(tmp_path / "follower.raw")
 
+
+
+# ---------------------------------------------------------------- loop decks
+
+def test_loop_control_sets_both_enables_after_every_reset():
+    control = loop.ac_control(1.26)
+    blocks = control.split("reset\n")[1:]
+    assert len(blocks) == 3
+    for block in blocks:
+        assert block.startswith("alter ven_dc dc = 1.26\nalter vamp_dc dc = 1.26\nac ")
+
+
+def test_loop_control_prints_every_figure_once():
+    control = loop.ac_control(1.2)
+    for name in loop.AC_FIGURES:
+        assert sum(line.startswith("print") and name in line.split()
+                   for line in control.splitlines()) == 1

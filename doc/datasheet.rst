@@ -240,7 +240,7 @@ one corner gives that corner alone.
      - feedback 31/32, in place
      - 100.0
      - 108.2
-     - 114.5
+     - 115.4
      - 55 or more
      - extracted
      - CI
@@ -673,8 +673,8 @@ set mostly by the current that Rb draws from A1's output.
 
 CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
 line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
-on commit 43c5b52 were as below. The whole .ci/run took 27.4 minutes of wall
-time on 8 cores and 2.19 hours of CPU time, and exited 0.
+on commit 11aaba6 were as below. The whole .ci/run took 19.6 minutes of wall
+time on 8 cores and 1.65 hours of CPU time, and exited 0.
 
 ::
 

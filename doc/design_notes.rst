@@ -401,9 +401,15 @@ mismatch samples still stopped on an enable edge. A shorter maximum step
 moved the time points and both ran, with the same offsets at 0.5 us and 1 us
 steps where both finished, so a trim deck that stops on a time step is run
 again at 0.5 us and then 0.25 us, and fails the bench if every run stops.
-The loop and noise benches need an operating point and keep a 2 ms fallback.
-The loop bench also resets the circuit before each AC analysis, because from
-the previous solution the fallback failed with a singular matrix.
+The noise bench needs an operating point and keeps a 2 ms fallback. The
+loop bench kept one too, and reset the circuit before each AC analysis,
+because from the previous solution the fallback failed with a singular
+matrix. Once the well diodes were added (section 1.12) that fallback
+stopped on a vanishing time step at slow_hv and slow_bcs (make crossings),
+so the loop bench now works as the follower bench does (section 5.6). Its
+deck settles the amplifier in a 500 us transient from power-down, and
+milbridge/loop.py starts each AC analysis from the last point as .nodeset
+lines, with the reset kept.
 
 5.4 Time step on a CLK edge
 ---------------------------
@@ -552,7 +558,7 @@ step stopped at 139.3 us at tt on node pd, at a falling CLK edge after PD
 fell, which is why the macro is not run awake on transistors here.
 
 The table below gives the three runs at each corner (the current bench in
-.ci/run on commit 43c5b52, the op-amps extracted). Each corner took 2.2 to
+.ci/run on commit 11aaba6, the op-amps extracted). Each corner took 2.2 to
 2.5 minutes of wall time in ``signoff sim``.
 
 =====================  ========  ========  ========
@@ -676,6 +682,9 @@ Rerun of the current bench at trtol 7          gone     the split current bench 
                                                         60.94 us and READY 152.49 us after PD) and
                                                         stopped at 124.1 us with a 20 ns step and
                                                         at 108.8 us with a 100 ns step
+2 ms fallback of the loop bench's AC           gone     the AC decks start from the settled
+operating points                                        transient at every corner and crossing
+                                                        (section 5.3)
 Ramped 200 us fallback of the follower's AC    gone     the loop deck starts from the settled
 operating point                                         transient at every corner and crossing,
                                                         slow_hv included (section 5.6)
@@ -720,11 +729,9 @@ that the three corners leave out: slow_hv (ss, -20 C, 1.26 V), slow_hot
 1.26 V), slow_bcs (ss transistors with bcs passives at slow's supply and
 temperature) and fast_wcs (ff with wcs passives at fast's). The op-amp in
 these benches is the extracted one. The table condenses the rows that it
-printed (build/crossings.txt); the follower and sequencer_cells benches were
-run again after the bench changes of sections 5.6 and 5.7, with
-`CROSSING_BENCHES="follower" make crossings` and
-`CROSSING_BENCHES="follower sequencer_cells" make crossings`, which keep the
-other benches' runs.
+printed (build/crossings.txt) on commit 3074de9, in 18.5 minutes on 8
+cores, with the loop rows from the loop bench of commit 11aaba6 run at each
+crossing (``signoff sim crossings/milbridge.toml loop --corner C --at X``).
 
 =====================================  =======  ========  =======  =========  ========  ========  =========================
 Bench, row (unit)                      slow_hv  slow_hot  fast_lv  fast_cold  slow_bcs  fast_wcs  Limit                    
@@ -737,27 +744,26 @@ startup, startup_node_high (V)         0.0345   0.0338    0.0273   0.0171     0.
 follower, crossing_follower (deg)      78.63    77.14     67.76    70.78      72.01     74.33     at least 55
 exc_switch, crossing_exc_drop (%)      2.540    3.329     3.092    2.464      3.549     2.288     at most 5
 gain, gain (%)                         -0.1100  -0.2002   -0.2920  -0.1139    -0.1293   -0.2692   at least -2, at most 2
-loop, pm_unity (deg)                   113.8    107.7     98.23    103.6      103.2     110.1     at least 55
-loop, pm_g32 (deg)                     87.95    87.80     86.40    86.66      86.77     87.67     at least 55
+loop, pm_unity (deg)                   115.4    109.2     99.64    105.2      104.6     111.7     at least 55
+loop, pm_g32 (deg)                     87.95    87.80     86.41    86.66      86.77     87.68     at least 55
 headroom, headroom_tail (mV)           326.5    283.8     367.6    414.1      199.6     496.7     at least 100
 headroom, headroom_pair (mV)           388.6    244.0     198.4    357.7      379.7     211.5     at least 0
-system, wake (us)                      95.99    97.46     83.83    83.84      86.06     92.62     at most 300
-system, ready_after_settle (us)        56.50    55.04     68.67    68.65      66.43     59.87     at least 0
+system, wake (us)                      96.30    97.68     83.98    84.07      86.31     92.81     at most 300
+system, ready_after_settle (us)        56.20    54.81     68.51    68.42      66.18     59.68     at least 0
 system, exc_drop (%)                   2.573    3.373     3.133    2.496      3.596     2.318     at most 5
-system, function_typical (%)           -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2452   at least -2, at most 2
-system, function (%)                   -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2452   at least -2, at most 2
-system, wake_stretch (us)              95.99    97.46     83.83    83.84      86.06     92.62     at most 150
-system, sample_acquire (us)            16.50    14.81     9.476    10.80      12.41     9.948     at most 20
+system, function_typical (%)           -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2451   at least -2, at most 2
+system, function (%)                   -0.0994  -0.2490   -0.3692  -0.1071    -0.1642   -0.2451   at least -2, at most 2
+system, wake_stretch (us)              96.30    97.68     83.98    84.07      86.31     92.81     at most 150
+system, sample_acquire (us)            16.50    14.81     9.480    10.81      12.41     9.955     at most 20
 sequencer_cells, crossing_amp_en (us)  60.94    60.94     60.94    60.94      60.94     60.94     at least 45, at most 76
 sequencer_cells, crossing_ready (us)   152.5    152.5     152.5    152.5      152.5     152.5     at least 137, at most 168
 =====================================  =======  ========  =======  =========  ========  ========  =========================
 
-Every figure meets its limit. The follower row is from its last run
-(``CROSSING_BENCHES=follower CROSSING_JOBS=3 mk/crossings.sh``, 8.6
-minutes), with the well diode on each tail and the loop deck started from
-the settled transient (section 5.6), which gave the first figure at
-slow_hv. The sequencer_cells row is from its last run, with kit buffers on
-PD and CLK and the routed sequencer (section 5.7).
+Every figure meets its limit. On commit 3074de9 the loop bench's
+transient fallback stopped on a vanishing time step at slow_hv and
+slow_bcs, which the loop bench of section 5.3 removed. The follower gives a
+figure at slow_hv since its loop deck starts from the settled transient
+(section 5.6).
 
 6.3 Model
 ---------

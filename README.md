@@ -59,7 +59,7 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 | Sequencer's share of the power-down current | 100 nA or less at fast | 1.69 nA | 0.13 nA | 84.8 nA | routed |
 | Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted |
 | Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted |
-| Phase margin, A1 loop | 55 deg or more | 108.2 deg | 114.5 deg | 100.0 deg | extracted |
+| Phase margin, A1 loop | 55 deg or more | 108.2 deg | 115.4 deg | 100.0 deg | extracted |
 | Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
 | Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 74.6 deg | 79.5 deg | 67.3 deg | extracted (signoff/opamp.toml) |
 | Reference start-up | 30 us or less | 7.4 us | 12.8 us | 7.5 us | schematic |
@@ -75,11 +75,11 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-On commit 43c5b52, .ci/run on a clean clone with an empty HOME ended both
+On commit 11aaba6, .ci/run on a clean clone with an empty HOME ended both
 runs with SIGNOFF PASS (signoff/milbridge.toml: spec 29 of 29 items, the
 three planted faults caught; signoff/opamp.toml: DRC, LVS, extraction, the
-follower row and the planted layout fault) in 27.4 minutes of wall time on
-8 cores and 2.19 hours of CPU time, which .ci/run prints at its end.
+follower row and the planted layout fault) in 19.6 minutes of wall time on
+8 cores and 1.65 hours of CPU time, which .ci/run prints at its end.
 signoff/pending, which CI prints, names what stays open with its reason:
 A1's in-place gain against the plan's budget, and the kit-rule script not
 written by decision.

@@ -128,7 +128,7 @@ The sources are laid out as follows.
 | spice/ | bias, opamp, exc_switch, inamp and milbridge subcircuits, with the scripts that type out the regular parts (opamp_trim.py, inamp_gain.py) |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | bench/ | ngspice decks, one per bench |
-| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the current bench with its floating check (current.py, nodes.py), the follower bench (follower.py), the sequencer's leakage by kit cell (cell_leakage.py), the command benches' ngspice runs (runner.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
+| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the current bench with its floating check (current.py, nodes.py), the follower and loop benches (follower.py, loop.py), the sequencer's leakage by kit cell (cell_leakage.py), the command benches' ngspice runs (runner.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
 | layout/ | opamp.py, the KLayout script that draws the op-amp core from the kit's PCells (make layout) |
 | flow/ | the sequencer's Yosys script, ORFS configuration, SDC, hooks and run script, and the converter of the routed netlist to SPICE (routed_spice.py) |
 | signoff/ | the configurations (milbridge.toml for the macro, opamp.toml for the drawn core), the copy of the locked rows, and the pending list |

@@ -9,10 +9,9 @@ loop deck starts from the settle deck's last point.
 """
 
 import pathlib
-import subprocess
 import sys
 
-from milbridge import measure, nodes, runner
+from milbridge import runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "follower.sp"
@@ -66,15 +65,7 @@ def figures(run):
 
 
 def main():
-    try:
-        values = figures(runner.Run())
-    except (runner.RunError, nodes.NetlistError, measure.MeasureError, OSError,
-            subprocess.TimeoutExpired) as error:
-        print(f"follower: {error}", file=sys.stderr)
-        return 1
-    for name in SETTLE_FIGURES + LOOP_FIGURES:
-        print(f"{name} = {values[name]:.6g}")
-    return 0
+    return runner.print_figures("follower", figures, SETTLE_FIGURES + LOOP_FIGURES)
 
 
 if __name__ == "__main__":

@@ -13,10 +13,9 @@ input quiet.
 """
 
 import pathlib
-import subprocess
 import sys
 
-from milbridge import measure, nodes, runner
+from milbridge import runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "loop.sp"
@@ -88,15 +87,7 @@ def figures(run):
 
 
 def main():
-    try:
-        values = figures(runner.Run())
-    except (runner.RunError, nodes.NetlistError, measure.MeasureError, OSError,
-            subprocess.TimeoutExpired) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name in SETTLE_FIGURES + AC_FIGURES:
-        print(f"{name} = {values[name]:.6g}")
-    return 0
+    return runner.print_figures("loop", figures, SETTLE_FIGURES + AC_FIGURES)
 
 
 if __name__ == "__main__":

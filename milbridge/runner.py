@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from milbridge import measure, nodes
 from milbridge.gmid import spiceinit_text
@@ -118,3 +119,16 @@ def settled_ac(run, deck, name, settle_figures, control, ac_figures):
     ac = nodeset_deck(settle, state, control)
     values.update(read_printed(run.ngspice(f"{name}_ac", ac), ac_figures))
     return values
+
+
+def print_figures(label, figures, names):
+    """Runs a settled bench under signoff and prints its figures; a failure exits 1."""
+    try:
+        values = figures(Run())
+    except (RunError, nodes.NetlistError, measure.MeasureError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {values[name]:.6g}")
+    return 0

@@ -673,8 +673,8 @@ set mostly by the current that Rb draws from A1's output.
 
 CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
 line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
-on commit 11aaba6 were as below. The whole .ci/run took 19.6 minutes of wall
-time on 8 cores and 1.65 hours of CPU time, and exited 0.
+on commit 58ceb4e were as below. The whole .ci/run took 18.9 minutes of wall
+time on 8 cores and 1.52 hours of CPU time, and exited 0.
 
 ::
 

@@ -558,7 +558,7 @@ step stopped at 139.3 us at tt on node pd, at a falling CLK edge after PD
 fell, which is why the macro is not run awake on transistors here.
 
 The table below gives the three runs at each corner (the current bench in
-.ci/run on commit 11aaba6, the op-amps extracted). Each corner took 2.2 to
+.ci/run on commit 58ceb4e, the op-amps extracted). Each corner took 2.2 to
 2.5 minutes of wall time in ``signoff sim``.
 
 =====================  ========  ========  ========

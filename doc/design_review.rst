@@ -59,7 +59,7 @@ The first review found five faults.
      - The flow (``make flow``) places fill cells only, 204 of them with no
        decap, on a core of 53.76 um by 56.70 um. The current bench at fast
        with the routed netlist: i_pd_seq_na 84.8 against the 100 nA share,
-       i_pd_na 128.0 against 200 nA (.ci/run on commit 11aaba6, design
+       i_pd_na 128.0 against 200 nA (.ci/run on commit 58ceb4e, design
        notes, section 4.2).
        The flow bench's rows flow_setup, flow_hold and flow_route are met.
    * - DR4
@@ -181,7 +181,7 @@ op-amp core was drawn.
        at 4.32, 3.24 and 6.19 uA (signoff sim signoff/milbridge.toml
        follower --corner C, extracted op-amp). With the well diode of LR4 the
        margins are 74.58, 79.49 and 67.28 degrees (signoff/opamp.toml in
-       .ci/run on commit 11aaba6).
+       .ci/run on commit 58ceb4e).
 
 4 Review of the changed plan
 ============================
@@ -239,7 +239,7 @@ The drawn op-amp, the model, the routed sequencer and the datasheet were
 reviewed by reading the netlists, the layout script, the benches and the
 model, and by short simulations. The review found three moderate cases and
 one minor case, all repaired. Figures are from the benches that the last
-column names, in .ci/run on commit 11aaba6, with the op-amp extracted.
+column names, in .ci/run on commit 58ceb4e, with the op-amp extracted.
 
 .. list-table::
    :header-rows: 1

@@ -75,11 +75,11 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-On commit 11aaba6, .ci/run on a clean clone with an empty HOME ended both
+On commit 58ceb4e, .ci/run on a clean clone with an empty HOME ended both
 runs with SIGNOFF PASS (signoff/milbridge.toml: spec 29 of 29 items, the
 three planted faults caught; signoff/opamp.toml: DRC, LVS, extraction, the
-follower row and the planted layout fault) in 19.6 minutes of wall time on
-8 cores and 1.65 hours of CPU time, which .ci/run prints at its end.
+follower row and the planted layout fault) in 18.9 minutes of wall time on
+8 cores and 1.52 hours of CPU time, which .ci/run prints at its end.
 signoff/pending, which CI prints, names what stays open with its reason:
 A1's in-place gain against the plan's budget, and the kit-rule script not
 written by decision.

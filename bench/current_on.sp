@@ -43,7 +43,7 @@ xr3   exc inn 0 rppd w=1u l=38.19u
 xr4   inn 0   0 rppd w=1u l=38.19u
 
 * ---------------------------------------------------------------- reference and amplifier
-xbias vdd_bias 0 bias_en ibn1 ibn2 bias
+xbias vdd_bias 0 bias_en ibn1 ibn2 ibn3 bias
 xamp  vdd_amp 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cl    vout 0 2p
 

@@ -50,8 +50,8 @@ xrt0    t0s    t0     0      rppd w=1u l=38u
 * Each op-amp takes its bias from a reference of its own kind, so it runs at
 * the current that the macro gives it at each corner. The third op-amp shares
 * a second reference with a diode that stands in for the other op-amp.
-xref1   vddr   0      bias_en ibias1 ibias2 bias
-xref2   vddr   0      bias_en ibias3 ibias4 bias
+xref1   vddr   0      bias_en ibias1 ibias2 ibias1_spare bias
+xref2   vddr   0      bias_en ibias3 ibias4 ibias3_spare bias
 xspare  ibias4 ibias4 vddr   vddr   sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------------------

@@ -36,7 +36,7 @@ xr3   exc inn 0 rppd w=1u l={larm*(1+sign*delta)}
 xr4   inn 0   0 rppd w=1u l={larm*(1-sign*delta)}
 
 * ---------------------------------------------------------------- amplifier
-xbias vdd 0 en ibn1 ibn2 bias
+xbias vdd 0 en ibn1 ibn2 ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 

@@ -26,7 +26,7 @@ rinp  cm    inp 5k
 rinn  cm    inn 5k
 
 * ---------------------------------------------------------------- amplifier
-xbias vdd 0 en ibn1 ibn2 bias
+xbias vdd 0 en ibn1 ibn2 ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cl    vout 0 2p
 

@@ -33,7 +33,7 @@ rinp  inps  inp 5k
 rinn  inns  inn 5k
 
 * ---------------------------------------------------------------- amplifier
-xbias vdd 0 en ibn1 ibn2 bias
+xbias vdd 0 en ibn1 ibn2 ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 

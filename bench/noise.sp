@@ -28,7 +28,7 @@ xr4   inn 0    0 rppd w=1u l=38.19u
 vin   inp  br_p dc 0 ac 1
 
 * ---------------------------------------------------------------- amplifier
-xbias vdd 0 en ibn1 ibn2 bias
+xbias vdd 0 en ibn1 ibn2 ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 en vdd 0 0 0 0 inamp
 cl    vout 0 2p
 

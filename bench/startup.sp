@@ -13,7 +13,7 @@ vload_release2 vload_release2 0  {vdd}
 ven_release    en_release_source 0  pwl(0 0 20u 0 20.01u {vdd} 200u {vdd} 200.01u 0)
 ren_release    en_release_source en_release  1k
 
-xbias_release vdd_release 0 en_release ibn_release1 ibn_release2 bias
+xbias_release vdd_release 0 en_release ibn_release1 ibn_release2 ibn_release3 bias
 
 * op-amp bias diodes as load
 xload_release1 ibn_release1 ibn_release1 vload_release1 vload_release1 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -26,7 +26,7 @@ vload_ramp1 vload_ramp1 0  pwl(0 0 20u 0 30u {vdd})
 vload_ramp2 vload_ramp2 0  pwl(0 0 20u 0 30u {vdd})
 ren_ramp    vdd_ramp    en_ramp  1k
 
-xbias_ramp vdd_ramp 0 en_ramp ibn_ramp1 ibn_ramp2 bias
+xbias_ramp vdd_ramp 0 en_ramp ibn_ramp1 ibn_ramp2 ibn_ramp3 bias
 
 xload_ramp1 ibn_ramp1 ibn_ramp1 vload_ramp1 vload_ramp1 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xload_ramp2 ibn_ramp2 ibn_ramp2 vload_ramp2 vload_ramp2 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -40,7 +40,7 @@ vload_knock2 vload_knock2 0  {vdd}
 ven_knock    en_knock_source 0  pwl(0 0 5u 0 5.01u {vdd})
 ren_knock    en_knock_source en_knock  1k
 
-xbias_knock vdd_knock 0 en_knock ibn_knock1 ibn_knock2 bias
+xbias_knock vdd_knock 0 en_knock ibn_knock1 ibn_knock2 ibn_knock3 bias
 
 xload_knock1 ibn_knock1 ibn_knock1 vload_knock1 vload_knock1 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xload_knock2 ibn_knock2 ibn_knock2 vload_knock2 vload_knock2 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -58,7 +58,7 @@ vload_brown1 vload_brown1 0  pwl(0 0 5u 0 15u {vdd} 60u {vdd} 110u 0.5 160u 0.5 
 vload_brown2 vload_brown2 0  pwl(0 0 5u 0 15u {vdd} 60u {vdd} 110u 0.5 160u 0.5 210u {vdd})
 ren_brown    vdd_brown    en_brown  1k
 
-xbias_brown vdd_brown 0 en_brown ibn_brown1 ibn_brown2 bias
+xbias_brown vdd_brown 0 en_brown ibn_brown1 ibn_brown2 ibn_brown3 bias
 
 xload_brown1 ibn_brown1 ibn_brown1 vload_brown1 vload_brown1 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xload_brown2 ibn_brown2 ibn_brown2 vload_brown2 vload_brown2 sg13_lv_pmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -113,7 +113,7 @@ vinn  inn   br_n {input_n}
 
 * ---------------------------------------------------------------- amplifier
 vibn2 ibn2_bias ibn2 0
-xbias vdd 0 bias_en ibn1 ibn2_bias bias
+xbias vdd 0 bias_en ibn1 ibn2_bias ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cl    vout 0 2p
 {nodesets}

@@ -99,7 +99,7 @@ ven  ens 0 pwl(0 0 1u 0 1.01u {vdd})
 ren  ens bias_en 1k
 vamp ams 0 pwl(0 0 40u 0 40.01u {vdd})
 ramp ams amp_en 1k
-xbias vdd 0 bias_en ibn1 ibn2 bias
+xbias vdd 0 bias_en ibn1 ibn2 ibn3 bias
 xamp  vdd 0 vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp
 cload vout 0 2p
 

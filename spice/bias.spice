@@ -2,7 +2,7 @@
 * bias.spice  constant-gm current reference
 * ---------------------------------------------------------------------------
 
-.subckt bias vdd vss en ibn1 ibn2
+.subckt bias vdd vss en ibn1 ibn2 ibn3
 
 * ------------------------------------------------------------ enable inverter
 xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -53,6 +53,9 @@ xmo1 out1_drain ngate vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u
 xmo1_cascode ibn1 cgate out1_drain vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmo2 out2_drain ngate vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmo2_cascode ibn2 cgate out2_drain vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* temperature sensor's bias, held at VSS by the sensor while TS_EN is low
+xmo3 out3_drain ngate vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmo3_cascode ibn3 cgate out3_drain vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------ start-up
 * startup_gate is pulled up at all times and held low by the sense while
@@ -90,6 +93,7 @@ xpd_wide wide_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd
 xpd_cascode cascode_drain enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpd_out1 out1_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_out2 out2_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpd_out3 out3_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------ wire estimates
 * wire estimate
@@ -116,5 +120,7 @@ cw_inject inject_drain vss 1f
 cw_out1 out1_drain vss 1f
 * wire estimate
 cw_out2 out2_drain vss 1f
+* wire estimate
+cw_out3 out3_drain vss 1f
 
 .ends bias

@@ -12,6 +12,7 @@ import pathlib
 import re
 
 SUPPLY_PORTS = re.compile(r"^(vdd\w*|vss)$")
+RESISTORS = ("rppd", "rhigh", "rsil")
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)")
 TWO_NODES = "rcldvi"
 
@@ -160,6 +161,49 @@ def macro_nodes(found, subcircuit, instance, connections, leaves=frozenset()):
     outer = [net for port, net in zip(ports, connections)
              if not SUPPLY_PORTS.match(port) and net != "0"]
     return sorted(set(outer)) + instance_nodes(found, subcircuit, instance, leaves)
+
+
+def resistor_links(found, subcircuit, leaves=frozenset()):
+    """Pairs of nodes that a resistor joins, inside one subcircuit and below.
+
+    The kit's resistors are instances whose first two nodes are the ends,
+    and a plain resistor joins its two nodes. Nodes below an instance are
+    named as instance_nodes names them, and its ports as the nets on them.
+    """
+    if subcircuit not in found:
+        raise NetlistError(f"subcircuit {subcircuit} is not defined")
+    links = []
+    for words in found[subcircuit][1]:
+        terms, child = element_nodes(words)
+        if child in RESISTORS:
+            if len(terms) < 2:
+                raise NetlistError(f"resistor {words[0]} has fewer than two ends")
+            links.append((terms[0], terms[1]))
+        elif child is None and words[0][0] == "r":
+            links.append((terms[0], terms[1]))
+        elif child in found and child not in leaves:
+            ports = found[child][0]
+            if len(ports) != len(terms):
+                raise NetlistError(f"{words[0]} connects {len(terms)} nets to {len(ports)} ports")
+            outer = dict(zip(ports, terms))
+            for first, second in resistor_links(found, child, leaves):
+                links.append(tuple(outer.get(node, f"{words[0]}.{node}")
+                                   for node in (first, second)))
+    return links
+
+
+def resistor_net(found, subcircuit, start, leaves=frozenset()):
+    """Nodes of one subcircuit and below joined to start through resistors alone."""
+    links = resistor_links(found, subcircuit, leaves)
+    reached = {start}
+    grown = True
+    while grown:
+        grown = False
+        for first, second in links:
+            if (first in reached) != (second in reached):
+                reached |= {first, second}
+                grown = True
+    return reached
 
 
 # ---------------------------------------------------------------- floating check

@@ -41,6 +41,7 @@ class Run:
             self.netlist = environ["SIGNOFF_NETLIST"]
             self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
             self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
             self.pdk_root = environ["PDK_ROOT"]
         except KeyError as error:
             raise RunError(f"{error.args[0]} is not set; run this bench under signoff") from error

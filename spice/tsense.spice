@@ -62,7 +62,7 @@ xrs7      rs6     rs7 vss rppd w=0.5u l=60u b=0
 xrs8      rs7     vss vss rppd w=0.5u l=60u b=0
 
 * ------------------------------------------------------------ NMOS cascodes
-* inner pair 1:8 like the core on one gate, so VDS2 equals VDS1 within 0.5 mV
+* inner pair 1:8 like the core on one gate, so VDS2 equals VDS1 within 0.7 mV
 xmc1      middle1 inner_gate drain1 vss sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmc2a     middle2 inner_gate drain2 vss sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmc2b     middle2 inner_gate drain2 vss sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u

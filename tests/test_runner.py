@@ -14,7 +14,8 @@ x1 a b opamp
 """
 
 ENVIRONMENT = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
-               "SIGNOFF_DIR": "/run", "SIGNOFF_VDD": "1.14", "PDK_ROOT": "/pdk"}
+               "SIGNOFF_DIR": "/run", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "-20",
+               "PDK_ROOT": "/pdk"}
 
 
 def test_deck_takes_signoff_cells_and_keeps_the_others():
@@ -42,6 +43,7 @@ def test_deck_needs_a_title():
 def test_run_reads_signoff_environment():
     run = runner.Run(environ=ENVIRONMENT)
     assert run.vdd == pytest.approx(1.14)
+    assert run.temp == pytest.approx(-20)
     assert str(run.folder) == "/run"
 
 

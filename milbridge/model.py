@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # model.py  behavioural model of the milbridge amplifier
 # ---------------------------------------------------------------------------
-"""Gain error, offset, noise and wake-up of milbridge from block figures.
+"""Gain error, offset, noise, wake-up and the sensor's input from block figures.
 
 Voltages are in volts, times in seconds, frequencies in hertz and gains as
 plain ratios. Every parameter is measured on transistors at one corner by
-the model bench (milbridge.model_bench).
+the model bench (milbridge.model_bench), and the sensor's by
+milbridge.model_temp.
 """
 
 import math
@@ -15,6 +16,7 @@ FULL_SCALE = 0.010
 CODES = 32
 BOLTZMANN_Q = 8.617333262e-5
 KELVIN = 273.15
+PAIR_RATIO = 8
 
 
 class ModelError(Exception):
@@ -370,3 +372,69 @@ def wake_time(reference_start, amp_enable, enable, slew, settle):
         if value < 0:
             raise ModelError(f"{name} cannot be negative")
     return max(reference_start, amp_enable) + enable + slew + settle
+
+
+# ---------------------------------------------------------------- temperature sensor
+
+def thermal_voltage(temp_c):
+    """U_T = kT / q."""
+    _finite(temp_c=temp_c)
+    kelvin = temp_c + KELVIN
+    if kelvin <= 0:
+        raise ModelError(f"{temp_c} C is below absolute zero")
+    return BOLTZMANN_Q * kelvin
+
+
+def ptat_current(m, temp_c, r_s, copy=1.0):
+    """Current copied to INP_T by the bare law, copy m U_T ln 8 / R_S.
+
+    The wide device's bulk is on VSS, which takes the slope factor out of
+    the law, and m carries what the transistors add to U_T ln 8.
+    """
+    _positive(m=m, r_s=r_s, copy=copy)
+    return copy * m * thermal_voltage(temp_c) * math.log(PAIR_RATIO) / r_s
+
+
+def core_current(temp_c, r_s, offset, i_x, copy=1.0):
+    """Current copied to INP_T when the pair's moderate inversion is kept.
+
+    In the charge-sheet law the pinch-off to source voltage of each device
+    gains U_T times its inversion coefficient, which leaves U_T I / I_x
+    across the pair, I_x being 8/7 of the 1x device's specific current. The
+    pair also shows a fixed offset V_0, so I R_S = U_T (ln 8 + I / I_x) + V_0
+    and I = copy (U_T ln 8 + V_0) / (R_S - U_T / I_x). I_x and V_0 keep
+    their values of one temperature.
+    """
+    _finite(offset=offset)
+    _positive(r_s=r_s, i_x=i_x, copy=copy)
+    thermal = thermal_voltage(temp_c)
+    load = r_s - thermal / i_x
+    if load <= 0:
+        raise ModelError(f"U_T / I_x of {thermal / i_x:g} ohm is not below R_S")
+    drop = thermal * math.log(PAIR_RATIO) + offset
+    if drop <= 0:
+        raise ModelError(f"the offset of {offset:g} V leaves the core no current")
+    return copy * drop / load
+
+
+def string_nodes(current, vref, r1, r0, r2, r_t):
+    """INP_T, INN_T and the tap, with the core's current sourced into R_T.
+
+    R1 runs from VREF to INN_T, R0 from INN_T to the tap and R2 from the tap
+    to VSS, and R_T carries the current into the tap:
+    tap = (VREF R2 + I R2 (R1 + R0)) / (R1 + R0 + R2),
+    INN_T = tap + (VREF - tap) R0 / (R1 + R0) and INP_T = tap + I R_T.
+    """
+    _finite(current=current, vref=vref)
+    _positive(r1=r1, r0=r0, r2=r2, r_t=r_t)
+    upper = r1 + r0
+    tap = (vref * r2 + current * r2 * upper) / (upper + r2)
+    inn = tap + (vref - tap) * r0 / upper
+    inp = tap + current * r_t
+    return inp, inn, tap
+
+
+def sensor_input(current, vref, r1, r0, r2, r_t):
+    """V_in = INP_T - INN_T = I (R_T + R0 R2 / R) - VREF R0 / R, R = R1 + R0 + R2."""
+    inp, inn, _ = string_nodes(current, vref, r1, r0, r2, r_t)
+    return inp - inn

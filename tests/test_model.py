@@ -283,3 +283,83 @@ def test_level_gain_is_incremental():
     gain = model.level_gain([0.0, 1.0], [1e4, 2e4])
     assert model.input_error(gain, 0.5) == pytest.approx(math.log(1.5) / 1e4, rel=1e-6)
     assert model.input_error(3e4, 0.3) == pytest.approx(1e-5)
+
+
+# ---------------------------------------------------------------- temperature sensor
+
+WARM = 300.0 - model.KELVIN
+
+
+def test_thermal_voltage_at_300_k():
+    assert model.thermal_voltage(WARM) == pytest.approx(25.852e-3, rel=1e-5)
+    with pytest.raises(model.ModelError):
+        model.thermal_voltage(-300.0)
+
+
+def test_ptat_current_of_the_core():
+    # 1.08 x 25.852 mV x ln 8 over 240 kohm: 241.91 nA, and twice that through a 1:2 copy
+    assert model.ptat_current(1.08, WARM, 240e3) == pytest.approx(241.91e-9, rel=1e-4)
+    assert model.ptat_current(1.08, WARM, 240e3, copy=2.0) == pytest.approx(483.82e-9, rel=1e-4)
+    hotter = model.ptat_current(1.08, 360.0 - model.KELVIN, 240e3)
+    assert hotter == pytest.approx(1.2 * 241.91e-9, rel=1e-4)
+
+
+def test_core_current_with_the_inversion_term():
+    # U_T / I_x of 4 kohm against 240 kohm: (53.758 +- 3.5) mV over 236 kohm
+    i_x = model.thermal_voltage(WARM) / 4e3
+    current = model.core_current(WARM, 240e3, 3.5e-3, i_x)
+    assert current == pytest.approx(242.62e-9, rel=1e-4)
+    law = model.thermal_voltage(WARM) * (math.log(8) + current / i_x) + 3.5e-3
+    assert current * 240e3 == pytest.approx(law, rel=1e-12)
+    assert model.core_current(WARM, 240e3, -3.5e-3, i_x) == pytest.approx(212.96e-9, rel=1e-4)
+    assert model.core_current(WARM, 240e3, 3.5e-3, i_x, copy=0.5) == pytest.approx(121.31e-9,
+                                                                                   rel=1e-4)
+
+
+def test_core_current_without_the_terms_is_the_bare_law():
+    bare = model.core_current(WARM, 240e3, 0.0, 1e6)
+    assert bare == pytest.approx(model.ptat_current(1.0, WARM, 240e3), rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(WARM, 240e3, 3.5e-3, 1e-7), (WARM, -240e3, 3.5e-3, 6e-6),
+                                       (WARM, 240e3, float("nan"), 6e-6),
+                                       (WARM, 240e3, -0.06, 6e-6)])
+def test_core_current_with_a_bad_term_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.core_current(*arguments)
+
+
+def test_string_nodes_by_hand():
+    # R1 10, R0 2, R2 20 and R_T 4 ohm, 10 mA into the tap
+    inp, inn, tap = model.string_nodes(0.01, 0.6, 10.0, 2.0, 20.0, 4.0)
+    assert (inp, inn, tap) == pytest.approx((0.49, 0.475, 0.45))
+    assert (0.6 - inn) / 10 == pytest.approx((inn - tap) / 2)
+    assert (inn - tap) / 2 + 0.01 == pytest.approx(tap / 20)
+
+
+def test_string_without_current_is_a_divider():
+    inp, inn, tap = model.string_nodes(0.0, 0.6, 10.0, 2.0, 20.0, 4.0)
+    assert (inp, inn, tap) == pytest.approx((0.375, 0.4125, 0.375))
+
+
+def test_sensor_input_by_hand():
+    # I (R_T + R0 R2 / R) - VREF R0 / R with R = 32 ohm
+    assert model.sensor_input(0.01, 0.6, 10.0, 2.0, 20.0, 4.0) == pytest.approx(0.015)
+    assert model.sensor_input(-0.01, 0.6, 10.0, 2.0, 20.0, 4.0) == pytest.approx(-0.09)
+    assert model.sensor_input(0.01, 0.6, 20.0, 2.0, 10.0, 4.0) == pytest.approx(0.00875)
+
+
+def test_sensor_input_at_the_drawn_units():
+    # R1 10, R0 7/3, R2 25 and R_T 7/2 units: 5.0625 units of I and VREF / 16
+    unit = 30e3
+    vin = model.sensor_input(1e-6, 0.6, 10 * unit, 7 / 3 * unit, 25 * unit, 3.5 * unit)
+    assert vin == pytest.approx(5.0625 * unit * 1e-6 - 0.6 / 16, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [(0.01, 0.6, 10.0, 0.0, 20.0, 4.0),
+                                       (0.01, 0.6, 10.0, 2.0, -20.0, 4.0),
+                                       (float("nan"), 0.6, 10.0, 2.0, 20.0, 4.0),
+                                       (0.01, None, 10.0, 2.0, 20.0, 4.0)])
+def test_string_with_a_bad_value_fails(arguments):
+    with pytest.raises(model.ModelError):
+        model.sensor_input(*arguments)

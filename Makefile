@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables build test signoff check wake pending clean crossings mismatch
+.PHONY: all tables build test signoff check wake pending clean crossings mismatch tsense-candidate
 
 all: build
 
@@ -67,6 +67,14 @@ mismatch: build layout
 	signoff sim signoff/milbridge.toml trim --corner tt --samples 100 \
 	    --out build/mismatch -j 8 >build/mismatch.txt 2>&1; status=$$?; \
 	    cat build/mismatch.txt; exit $$status
+
+# The dVBE candidate of the temperature sensor on the tsense bench at each
+# corner, beside the chosen sensor's figures in the design notes.
+tsense-candidate: layout
+	@for corner in tt slow fast; do \
+	    signoff sim candidates/tsense_dvbe.toml tsense --corner $$corner \
+	        --out build/candidate/$$corner -j 1 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -335,6 +335,47 @@ def settle_figures(names, table, gradient):
     return {"settle_us": 1e6 * settle, "rewake_us": 1e6 * rewake}
 
 
+# The start-up injector of the sensor's own core and the core's 1x branch,
+# whose currents the settle deck saves where the sensor has them.
+INJECTOR = "xinject"
+CORE_1X = ("xm1a", "xm1b")
+
+
+def device_current(instance, model="nsg13_lv_nmos"):
+    return f"@n.{INSTANCE}.{instance}.{model}[ids]"
+
+
+def injector_probes(found):
+    """Device currents to save, if the sensor has a start-up injector."""
+    names = {words[0] for words in found[CELL][1]}
+    if INJECTOR not in names:
+        return []
+    missing = [name for name in CORE_1X if name not in names]
+    if missing:
+        raise SensorError(f"the sensor has an injector but no {', '.join(missing)}")
+    return [device_current(name) for name in (INJECTOR,) + CORE_1X]
+
+
+def injector_share_pct(names, table):
+    """Largest injector current over the core's 1x branch while the core runs."""
+    index = {name: column for column, name in enumerate(names)}
+    # a raw file names a saved device current i(@n...)
+    probes = [f"i({device_current(name)})" for name in (INJECTOR,) + CORE_1X]
+    for probe in probes:
+        if probe not in index:
+            raise SensorError(f"the settle run has no {probe}")
+    time = table[:, 0]
+    running = (((time >= WAKE + 20e-6) & (time <= BRIDGE - 1e-6))
+               | ((time >= REWAKE + 20e-6) & (time <= time[-1])))
+    if not np.any(running):
+        raise SensorError("the settle run has no point with the core running")
+    injector = np.abs(table[running, index[probes[0]]])
+    core = sum(np.abs(table[running, index[probe]]) for probe in probes[1:])
+    if np.any(core <= 0):
+        raise SensorError("the core's 1x branch carries no current while it runs")
+    return float(100 * np.max(injector / core))
+
+
 def operating_point(path):
     names, table = measure.read_raw(path)
     if table.shape[0] != 1:
@@ -346,10 +387,14 @@ def figures(run):
     cells = set(nodes.subcircuits(pathlib.Path(run.netlist).read_text()))
     if CELL not in cells:
         raise SensorError(f"signoff's netlist holds no {CELL}")
+    found, _ = nodes.read_netlists([run.netlist])
+    probes = injector_probes(found)
     settle = runner.command_deck(DECK.read_text(), run.header, run.netlist, cells, ROOT,
                                  run.pdk_root)
+    if "\nsave all\n" not in settle:
+        raise SensorError("the settle deck has no save all line")
+    settle = settle.replace("\nsave all\n", "\n" + " ".join(["save all"] + probes) + "\n", 1)
     run.ngspice("tsense_settle", settle)
-    found, _ = nodes.read_netlists([run.netlist])
     nets, _ = nodes.top_instance(settle, INSTANCE)
 
     down = operating_point(run.folder / "tsense_pd.raw")
@@ -382,11 +427,20 @@ def figures(run):
     values["i_vdd_ua"] = 1e6 * at_temperature(own["temp"], own["i_vdd"], temp)
     values["i_vref_ua"] = 1e6 * at_temperature(own["temp"], own["i_vref"], temp)
     values.update(settle_figures(names, table, 1e-6 * values["slope_uv_per_k"]))
+    if probes:
+        values["injector_share_pct"] = injector_share_pct(names, table)
     return values
 
 
 def main():
-    return runner.print_figures("tsense", figures, FIGURES)
+    try:
+        found = nodes.subcircuits(pathlib.Path(runner.Run().netlist).read_text())
+    except (runner.RunError, nodes.NetlistError, OSError) as error:
+        print(f"tsense: {error}", file=sys.stderr)
+        return 1
+    names = FIGURES + (("injector_share_pct",) if INJECTOR in
+                       {words[0] for words in found.get(CELL, ((), ()))[1]} else ())
+    return runner.print_figures("tsense", figures, names)
 
 
 if __name__ == "__main__":

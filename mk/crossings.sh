@@ -8,7 +8,7 @@ config=crossings/milbridge.toml
 out=build/crossings
 jobs=${CROSSING_JOBS:-8}
 
-all_benches="startup follower exc_switch gain loop headroom system sequencer_cells"
+all_benches="startup follower exc_switch gain loop headroom system sequencer_cells tsense"
 # CROSSING_BENCHES runs some benches again and keeps the others' last runs
 benches=${CROSSING_BENCHES:-$all_benches}
 

@@ -7,13 +7,17 @@
 * ------------------------------------------------------------ enable and header
 xinv_p    enb  ts_en vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xinv_n    enb  ts_en vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* minimum-length cut of every VDD path, 1.5 nA off at ff and 85 C, 3 mV drop on
+* minimum-length cut of every VDD path, 2.4 nA off at ff and 85 C, 6 mV drop on
 xheader   vddt enb   vdd vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-xpd_vddt  vddt enb   vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* A bare pull-down left PMOS diffusions 0.4 V above their falling well, and
+* long pull-downs tunnelled 19 nA through their gates at ff and 85 C. The
+* 550 kohm rhigh lets VDDT fall over several hundred ns instead.
+xrpd      vddt     vddt_pd vss rhigh w=0.5u l=185u b=0
+xpd_vddt  vddt_pd  enb     vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------ PMOS mirror
-* gm/ID 12 S/A at 240 nA/sq, the long channel holds the mirror's share of
-* the centre spread to 0.5 mV at the input
+* gm/ID 8.5 to 12.7 S/A at 1.2 uA/sq, long for matching. A 2/4 mirror gave
+* 0.96 mV of centre spread, this one 0.6 mV.
 xmp1      mirror1 pgate vddt vddt sg13_lv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp2      mirror2 pgate vddt vddt sg13_lv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp3      mirror3 pgate vddt vddt sg13_lv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -23,16 +27,18 @@ xmpc2     pgate     ibn3 mirror2 vddt sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p p
 xmpc3     out_drain ibn3 mirror3 vddt sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * ------------------------------------------------------------ cascode bias
-* IBN3 diode, 1 uA/sq over the cascodes' density: VSG - VSG(cascode) is the
-* mirror's drain margin at every corner
+* IBN3 diode at 30 times the cascodes' current density. Its VSG less theirs
+* leaves the mirror 0.14 to 0.21 V at every corner and keeps the diode
+* side's cascode out of triode.
 xmpb      ibn3 ibn3 vddt vddt sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpd_ibn3  ibn3 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------ NMOS pair 1:8
-* 1x device, two units, 15 nA/sq at 0.24 uA keeps the pair in weak inversion
+* 1x device, two units, 30 nA/sq at 0.24 uA keeps the pair in weak inversion
 xm1a      drain1 ngate vss vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm1b      drain1 ngate vss vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* K = 8, sixteen units, bulk on VSS so the law is U_T ln(8) with no slope factor
+* K = 8, sixteen units, bulk on VSS, which takes the slope factor out of the
+* law (I R_S is 1.08 U_T ln 8 in simulation)
 xm2a      drain2 ngate source2 vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm2b      drain2 ngate source2 vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm2c      drain2 ngate source2 vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -86,9 +92,9 @@ xmcc2g    pgate   outer_gate middle2 vss sg13_lv_nmos w=32u l=1u ad=10.88p as=10
 xmcc2h    pgate   outer_gate middle2 vss sg13_lv_nmos w=32u l=1u ad=10.88p as=10.88p pd=64.68u ps=64.68u
 
 * ------------------------------------------------------------ level shift
-* follower from the 1x branch, VGS 0.15 to 0.3 V, 0.1 to 0.13 uA
+* follower from the 1x branch, VGS 0.11 to 0.31 V at 0.1 to 0.12 uA
 xmf       vddt branch1 outer_gate vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* outer to inner gate, 9 units of 125 kohm, 0.13 to 0.16 V
+* outer to inner gate, 9 units of 125 kohm, 0.1 to 0.14 V
 xrc1      outer_gate rc1        vss rppd w=0.5u l=240u b=0
 xrc2      rc1        rc2        vss rppd w=0.5u l=240u b=0
 xrc3      rc2        rc3        vss rppd w=0.5u l=240u b=0
@@ -99,7 +105,7 @@ xrc7      rc6        rc7        vss rppd w=0.5u l=240u b=0
 xrc8      rc7        rc8        vss rppd w=0.5u l=240u b=0
 xrc9      rc8        inner_gate vss rppd w=0.5u l=240u b=0
 * inner gate to the pair's gate, 14 units, lifts both core drains to
-* 0.15 to 0.17 V, 5 U_T or more at 85 C
+* 0.15 to 0.2 V, 5 U_T or more at 85 C
 xrl1      inner_gate rl1   vss rppd w=0.5u l=240u b=0
 xrl2      rl1        rl2   vss rppd w=0.5u l=240u b=0
 xrl3      rl2        rl3   vss rppd w=0.5u l=240u b=0
@@ -116,9 +122,9 @@ xrl13     rl12       rl13  vss rppd w=0.5u l=240u b=0
 xrl14     rl13       ngate vss rppd w=0.5u l=240u b=0
 * sink of the shift string, one core unit
 xmd       ngate ngate vss vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* The string and the 1.3 pF gate line sit inside the 1x branch's loop and
-* rang for 40 us at start-up. The bypass puts the follower on the gate line
-* at high frequency.
+* The shift string and the gate line of 19 core units sit inside the 1x
+* branch's loop and rang for 40 us at start-up. The 0.3 pF bypass puts the
+* follower on the gate line at high frequency.
 xcbypass  outer_gate ngate cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------ output
@@ -179,22 +185,22 @@ xrtc      rtb   rtc vss rppd w=0.5u l=60u b=0
 xrtd      rtc   tap vss rppd w=0.5u l=30u b=0
 
 * ------------------------------------------------------------ start-up
-* pull-down of the sense node, copied from IBN3: 9 to 25 nA, over 100 times
-* the sense's 0.22 nA off-leakage at ff and 85 C
+* pull-down of the sense node, copied from IBN3: 8.5 to 25 nA, over 100 times
+* the sense's 0.19 nA off-leakage at ff and 85 C
 xmpu      pull_gate ibn3 vddt vddt sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmnd1     pull_gate pull_gate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnd2     pull_gate pull_gate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnd3     pull_gate pull_gate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnd4     pull_gate pull_gate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmns      sense     pull_gate vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* sense on the wide-swing mirror gate, sources 1 uA at slow once the core runs
-xmsense   sense pgate vddt vddt sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sense on the wide-swing mirror gate, sources 0.9 uA at slow once the core
+* runs. A 4 um long sense pulled its drain 0.33 V below VSS on the VDDT edge.
+xmsense   sense pgate vddt vddt sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xkick_p   kick sense vddt vddt sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xkick_n   kick sense vss  vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * The injector ends on the inner cascode gate, not on VSS. While the core
-* runs its gates sit 0.16 to 0.33 V below that source, which keeps its leak
-* into the mirror under 4 pA at ff and 85 C.
-xinject1  pgate       kick inject_mid vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xinject2  inject_mid  kick inner_gate vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* runs its gate sits 0.19 to 0.38 V below that source, which keeps its leak
+* into the mirror at 2 pA at ff and 85 C.
+xinject   pgate kick inner_gate vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .ends tsense

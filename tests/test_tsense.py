@@ -259,3 +259,41 @@ def test_area_of_an_unread_device_fails(line):
     found = nodes.subcircuits(f".subckt tsense a b vss\n{line}\n.ends\n")
     with pytest.raises(SensorError):
         tsense.drawn_area_um2(found, "tsense")
+
+
+# ---------------------------------------------------------------- start-up injector
+
+PROBES = ["time"] + [f"i({tsense.device_current(name)})" for name in ("xinject", "xm1a", "xm1b")]
+
+
+def injector_table(leak_wake, leak_rewake):
+    time = np.linspace(0, 200e-6, 2001)
+    injector = np.where(time < 100e-6, leak_wake, leak_rewake)
+    # a start-up kick before the window opens is not counted
+    injector = np.where(time < 5e-6, 1e-6, injector)
+    core = np.full_like(time, 0.12e-6)
+    return np.column_stack([time, -injector, core, core])
+
+
+@pytest.mark.parametrize("wake, rewake", [(2.4e-9, 0.24e-9), (0.24e-9, 2.4e-9)])
+def test_injector_share_takes_the_larger_window(wake, rewake):
+    share = tsense.injector_share_pct(PROBES, injector_table(wake, rewake))
+    assert share == pytest.approx(1.0)
+
+
+def test_injector_share_without_its_probe_fails():
+    with pytest.raises(SensorError):
+        tsense.injector_share_pct(PROBES[:-1], injector_table(1e-9, 1e-9)[:, :-1])
+
+
+def test_injector_probes_follow_the_netlist():
+    found = nodes.subcircuits(SENSOR)
+    assert tsense.injector_probes(found) == []
+    found = nodes.subcircuits(SENSOR.replace(".ends tsense", "xinject a b vss vss sg13_lv_nmos w=1u l=1u\n"
+                                            "xm1a a b vss vss sg13_lv_nmos w=1u l=1u\n"
+                                            "xm1b a b vss vss sg13_lv_nmos w=1u l=1u\n.ends tsense"))
+    assert tsense.injector_probes(found) == [probe[2:-1] for probe in PROBES[1:]]
+    found = nodes.subcircuits(SENSOR.replace(".ends tsense", "xinject a b vss vss sg13_lv_nmos w=1u l=1u\n"
+                                            ".ends tsense"))
+    with pytest.raises(SensorError):
+        tsense.injector_probes(found)

@@ -899,3 +899,183 @@ settle_error_pct                   +2.13    +2.81
 ready_one_state_early makes READY rise at the fourth CLK edge after PD falls
 in place of the fifth. The logic bench then counts 79 failures over 43
 wake-ups (``make -s logic`` on a patched copy).
+
+7 Temperature sensor
+====================
+
+The temperature channel needs a differential input of about 120 uV/K,
+centred at 32.5 C, with both inputs between 0.30 V and 0.55 V. The landed
+reference's output could not serve as its PTAT source, because its core
+NMOS run with a drain voltage of 2 to 3 U_T at fast and 85 C, where their
+current no longer follows the exponential law, and its drop bowed about
+5 K. Two candidates were built as first cuts on transistors and run on the
+same tsense bench (milbridge/tsense.py), whose load on each output is one
+side of an op-amp's input pair.
+
+7.1 Choice between the candidates
+---------------------------------
+
+Candidate 1 is a PTAT current of the sensor's own core, sourced into R_T
+from a tap of a VREF string (spice/tsense.spice). Candidate 2 is a 1:8
+pair of pnpMPA at equal emitter currents from IBN3, level-shifted by NMOS
+source followers in isolated p-wells with their bodies on their sources and
+centred by an rhigh network from VREF (candidates/tsense_dvbe.spice). The
+table gives both from ``signoff sim signoff/milbridge.toml tsense --corner
+C`` and ``make tsense-candidate``, on the schematic. Currents are at the
+corner's own temperature, and the centre spread is the sigma over 20
+fixed-seed mismatch samples at tt.
+
+=====================================  ========================  ========================
+Figure (tt / slow / fast)              1, PTAT current           2, dVBE pair
+=====================================  ========================  ========================
+slope (uV/K)                           117.2 / 117.0 / 117.7     128.5 / 128.6 / 128.0
+nonlinearity (K)                       0.28 / 0.24 / 0.41        0.42 / 0.39 / 0.37
+supply, 1.14 V to 1.26 V (K)           0.10 / 0.10 / 0.18        0.16 / 0.18 / 0.16
+inputs' common mode (V)                0.474 to 0.503            0.364 to 0.533
+VOUT at -20 C and 85 C, tt (V)         0.403, 0.797              0.381, 0.812
+centre at 32.5 C (mV)                  -0.02 / -0.26 / +0.10     -0.05 / -0.06 / -0.09
+centre spread, tt (mV)                 0.56                      0.57, PNPs left out
+settling to 0.1 K (us)                 4.9 / 5.9 / 5.7           10.2 / 18.9 / 9.0
+supply current (uA)                    1.12 / 0.87 / 1.47        1.05 / 0.78 / 1.51
+load on VREF while on (uA)             0.37                      0.013
+power-down current, fast (nA)          2.9                       5.8
+drawn device area (um2)                5389                      17096
+=====================================  ========================  ========================
+
+Candidate 1 was chosen. It is a third of the area, settles two to three
+times faster, bows less at tt and slow, and uses only the devices that the
+rest of the macro uses, where candidate 2 needs two isolated p-wells. Its
+reading is a ratio of rppd units times U_T ln 8, since the wide device's
+bulk on VSS takes the slope factor out of the core's law, and the model
+carries it as a few node equations. Candidate 2's spread leaves out the
+PNPs' own mismatch, which the kit does not draw per device, and at slow 9
+of its 20 mismatch samples stopped on a vanishing time step in the wake
+transient. Candidate 1 loads VREF with 0.37 uA while it runs. The supply
+current includes IBN3, which flows through the sensor's cascode-bias diode.
+
+7.2 Core drain voltage
+----------------------
+
+A first core with a diode-connected cascode on the 1x device bowed 1.5 K at
+tt and 6.4 K at fast. The cascode's VDS equalled its VGS, which fell to
+46 mV at ff and 85 C, so the two core drains drifted 12.6 mV to 27 mV apart.
+Both drains are now held 0.15 V to 0.20 V above VSS (5 U_T or more at 85 C)
+by a follower from the 1x branch and an rppd string from the cascode gates
+down to the pair's gate, with 1:8 inner and outer cascodes on both
+branches, and they match within 0.7 mV. rhigh in that string bowed 1.2 K at
+fast, because its temperature coefficient does not track the PTAT current,
+so the string is rppd.
+
+7.3 Supply and output copy
+--------------------------
+
+A minimum-length cascode on the wide branch passed the diode node's VDD
+swing to the wide device, and the reading moved 0.57 K to 0.85 K from
+1.14 V to 1.26 V. An outer cascode on that branch takes the swing, and
+supply_k is now 0.10 K to 0.18 K. An NMOS copy that sank the current through
+R_T had its drain on INN_T while the 1x branch's drain swung 0.26 V over
+temperature, and the copy's ratio drifted 0.5 % to 0.8 % (1.9 K at fast).
+A cascoded PMOS copy now sources the current into R_T, and its ratio drifts
+0.01 %.
+
+7.4 Ringing at start-up
+-----------------------
+
+With every DC row met, the sensor took 45 us to 55 us to settle and rang for
+15 us. The shift string and the gate line of 19 core units sit inside the
+1x branch's loop. A 0.3 pF cap_cmim from the follower's source to the
+pair's gate closes the loop at high frequency, and settling is 4.9 us to
+5.9 us.
+
+7.5 VREF string in power-down
+-----------------------------
+
+The first cut left the string on VREF with TS_EN low, which drew 0.48 uA to
+0.58 uA from VREF in power-down and in the bridge mode. A 1 um NMOS now
+opens the string's foot, so the string rests at VREF. The load on VREF in
+power-down is 1.1 nA at fast, and the centre moved by 20 uV.
+
+7.6 Sweeps that continued into another solution
+-----------------------------------------------
+
+The tsense bench first ran its three supplies as one chain of DC sweeps.
+At tt the second sweep started at -20 C from the first's last point at
+85 C and found another solution, with both inputs near 1.1 V up to 25 C.
+Each sweep now starts from a reset circuit with the settled state's
+.nodeset values, in legs that run outwards from the grid point nearest the
+corner's temperature. The bridge mode is judged at a DC operating point
+started from the transient, since at -20 C two stack nodes of the dVBE
+candidate were still decaying 39 us after TS_EN fell.
+
+7.7 Enable-edge swing of the mirror nodes
+-----------------------------------------
+
+At fast the three nodes between a 10 um and a 2 um PMOS of the mirror swing
+to -1.15 V on the rising enable and recover within 20 ns (the candidate's
+own start-up deck). An isolated pair of the same devices shows the swing
+with a 3 ns well edge and none with 100 ns. The well rises towards VDD, so
+the junctions are reverse-biased, and the swing is taken to be the
+quasi-static charge partition of the long channels. It is not removed. A
+weak enable inverter with 54 fF did not stretch the edge enough, and PMOS
+wells on VDD made it worse.
+
+7.8 Model of the sensor
+-----------------------
+
+The model bench of the sensor (``signoff sim signoff/milbridge.toml
+model_temp --corner C``) takes the core's parameters at the corner's own
+temperature, from the sensor's operating point and from a gate sweep of
+the core's pair alone at the same drain voltages, and each resistor from
+rppd segments swept over temperature. It then predicts the channel's input
+from -20 C to 85 C through the string's node equations and compares it with
+the tsense bench's sweep. The bare law I R_S = m U_T ln 8, with m held at
+its value of the corner's temperature, missed by 2.6 K at tt, 5.6 K at slow
+and 4.4 K at fast, because m falls from 1.093 at -20 C to 1.075 at 85 C at
+tt. The pair's drop holds a fixed offset V_0 of about 3.5 mV and a term
+linear in the current (the moderate-inversion term of the charge-sheet
+law), so the model now takes I R_S = U_T (ln 8 + I / I_x) + V_0 with I_x
+and V_0 from the pair's sweep. It is then within 0.20 K at tt, 0.42 K at
+slow and 0.29 K at fast (row model_temp_error_k). The largest residual,
+near 70 C at slow, is taken to be I_x, which moves from 6.3 uA to 6.7 uA
+over the range at tt and is held constant.
+
+7.9 Crossings
+-------------
+
+``CROSSING_BENCHES=tsense make crossings`` ran the tsense bench at the six
+crossings of section 6.2 on commit 054b543, with 20 fixed-seed mismatch samples at
+each, in 5.5 minutes on 3 cores. Every row is met at every crossing, and
+every sample completed.
+
+=========================  =======  ========  =======  =========  ========  ========  ==============
+Row (unit)                 slow_hv  slow_hot  fast_lv  fast_cold  slow_bcs  fast_wcs  Limit
+=========================  =======  ========  =======  =========  ========  ========  ==============
+temp_slope_uv_per_k        117.00   116.99    117.64   117.72     117.71    117.27    at least 80
+temp_nonlinearity_k        0.254    0.243     0.383    0.410      0.278     0.476     at most 1.0
+temp_supply_k              0.105    0.099     0.174    0.178      0.104     0.235     at most 0.5
+temp_cm_min_v              0.474    0.474     0.475    0.475      0.474     0.475     at least 0.30
+temp_cm_max_v              0.503    0.503     0.503    0.503      0.503     0.503     at most 0.55
+temp_vout_min_v            0.396    0.396     0.406    0.406      0.398     0.404     at least 0.30
+temp_vout_max_v            0.789    0.789     0.802    0.802      0.794     0.798     at most 0.90
+temp_settle (us)           7.27     5.86      5.30     5.73       5.81      6.99      at most 30
+temp_injector (%)          0.000    0.000     0.001    0.000      0.000     0.002     at most 1
+temp_floating              0        0         0        0          0         0         at most 0
+centre sigma (mV)          0.564    0.563     0.548    0.549      0.546     0.566     reported
+=========================  =======  ========  =======  =========  ========  ========  ==============
+
+An earlier cut of the sensor, with a two-device injector stack, a 4 um
+sense and a bare pull-down on its switched rail, stopped on a vanishing
+time step in one mismatch sample at fast_cold (the wake transient, on node
+vref) and in one at slow_bcs (the bridge mode's operating point). A 100 ns
+enable edge, TS_EN a microsecond after EN or a 10 ns step each removed the
+first stop, which shows only that the time points moved (section 5.9).
+
+7.10 Planted fault
+------------------
+
+tsense_rs_unit_short ends the sensor's R_S after seven of its eight units.
+The core current and the PTAT term rise by a seventh against the fixed
+centring, and the predicted VOUT at 85 C reads 1.001 V at tt, 0.991 V at
+slow and 1.006 V at fast against the 0.90 V row temp_vout_max_v (tsense
+bench on a patched copy). The slope rises to 134.5 uV/K, still inside its
+row, so the slip would pass a slope check alone.

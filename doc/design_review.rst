@@ -300,3 +300,126 @@ column names, in .ci/run on commit 58ceb4e, with the op-amp extracted.
      - row pm_follower of the op-amp's own configuration: 74.58, 79.49 and
        67.28 degrees at tt, slow and fast (follower bench), against 75.5,
        80.3 and 68.4 without the diode.
+
+6 Review of revision B
+======================
+
+The plan's revision B, the temperature channel with the sequencer's new
+outputs, was reviewed by reading, hand calculation and short simulations of
+the landed reference and of kit cells. TC1 and TC2 fall on the sensor,
+which is built as a leaf cell first. TC3, TC4 and TC5 fall on the sensor's
+joining to the amplifier and the sequencer, and are covered when the
+channel joins the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TC1
+     - The landed reference's output, sunk into 0.566 V and swept from
+       -20 C to 85 C, bows 2.7 K at tt, 1.0 K at slow and 7.6 K at fast
+       against a line through its ends, because its core NMOS run at about
+       3 U_T of drain voltage when hot.
+     - serious
+     - The sensor has a PTAT core of its own whose drains sit 0.15 V to
+       0.20 V above VSS (5 U_T or more at 85 C) and match within 0.7 mV,
+       chosen over a dVBE pair by block simulation (design notes, sections
+       7.1 and 7.2).
+     - tsense bench at tt, slow and fast: nonlinearity_k 0.28, 0.24 and
+       0.41 K (row temp_nonlinearity_k, 1.0 K or less).
+   * - TC2
+     - Over 1.14 V to 1.26 V the landed core's current rises 0.51 % at tt
+       and slow and 0.70 % at fast (1.3 K to 2.3 K), through its
+       minimum-length cascode and uncascoded PMOS mirror.
+     - serious
+     - A cascoded long PMOS mirror, an outer cascode on the wide branch and
+       a cascoded PMOS copy into R_T (design notes, section 7.3).
+     - tsense bench at tt, slow and fast: supply_k 0.10, 0.10 and 0.18 K
+       (row temp_supply_k, 0.5 K or less).
+   * - TC3
+     - The sequencer with a TSEL latch, two output buffers and two gates
+       would draw about 130 nA at fast against its 100 nA line.
+     - moderate
+     - No latch, TSEL static while PD is low, one gate each for TS_EN and
+       EXC_ONB, no clock tree.
+     - Covered when the channel joins the amplifier: the current bench at
+       fast on the routed netlist in both TSEL states.
+   * - TC4
+     - The node between a TS_EN cut switch and IBN3's cascode balances at
+       about 65 mV at fast and 85 C in power-down.
+     - moderate
+     - TS_EN low cuts every path of the sensor, holds IBN3 at VSS and opens
+       the VREF string's foot, so every node sits at a rail or at VREF
+       (design notes, section 7.5).
+     - Covered when the channel joins the amplifier: pd_floating over every
+       node in both TSEL states. The sensor's own nodes are judged now by
+       the tsense bench at tt, slow and fast: 0 of 92 away in power-down
+       and in the bridge mode (row temp_floating).
+   * - TC5
+     - The plan's active-current table counted 2 x 3.0 uA for the op-amps
+       where they draw about 3.9 uA each.
+     - minor
+     - Table rebuilt from the measured figure for both modes.
+     - Covered when the channel joins the amplifier: the current bench at
+       tt in both modes. The sensor draws 1.12 uA at tt, IBN3 included
+       (tsense bench, i_vdd_ua).
+
+7 Review of the changed sensor
+==============================
+
+The dVBE sensor that the plan first took after TC1 was reviewed by hand
+calculation and short simulations with ideal PTAT sources. The plan then
+named two candidates, and the sensor was chosen between them by block
+simulation. TS1, TS3 and TS4 fall on the dVBE candidate, which was built
+and run as a first cut (candidates/tsense_dvbe.spice, make
+tsense-candidate) and not chosen. TS2 falls on the input mux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TS1
+     - 2 Mohm dividers from the emitters take 60 % to 78 % of a 0.5 uA
+       emitter current and bend the reading 10 K to 15 K.
+     - serious
+     - The dVBE candidate level-shifts each emitter by an NMOS follower
+       in its own isolated p-well, which draws no emitter current.
+     - make tsense-candidate: nonlinearity_k 0.42, 0.39 and 0.37 K at tt,
+       slow and fast, on 17096 um2 of devices (design notes, section 7.1).
+   * - TS2
+     - With PD high the bridge-side PMOS and the sensor-side switch are
+       both off, so A1(+) and A2(+) are bare gates and settle near 0.15 V
+       to 0.25 V at slow.
+     - moderate
+     - A third switch per input holds it at VREF while AMP_EN is low.
+     - Covered when the channel joins the amplifier: pd_floating over every
+       node at slow and fast in both TSEL states.
+   * - TS3
+     - A centring resistor loads one divider and moves the reading 6.6 K
+       to 21.7 K from the plain law, so a model with that law alone fails.
+     - serious
+     - The chosen sensor's centring network carries the PTAT current, and
+       the model holds its node equations with the core's law from a block
+       simulation of the pair at the corner's temperature.
+     - model_temp bench at tt, slow and fast: error_k 0.20, 0.42 and
+       0.29 K (row model_temp_error_k, 1.0 K or less). The bare law with a
+       constant factor gave 2.6, 5.6 and 4.4 K (error_fixed_m_k).
+   * - TS4
+     - The kit's mismatch library moves every pnpMPA together, so a
+       fixed-seed run leaves the PNPs' share of the centre's spread out.
+     - minor
+     - The chosen sensor has no PNP, so the simulated spread is the whole
+       spread of its devices. No published figure for the pair was found,
+       so none is typed in for the candidate.
+     - tsense bench over 20 mismatch samples at tt: centre sigma 0.56 mV
+       (row temp_centre_spread, reported).

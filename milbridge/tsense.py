@@ -220,18 +220,14 @@ def floating(found, nets, voltages, band=BAND):
         if key not in voltages:
             raise SensorError(f"{key} is not in the states")
     vdd, vref = voltages["v(vdd)"], voltages["v(vref)"]
-    away = []
-    for node in checked:
+    away = nodes.floating(voltages, [node for node in checked if node not in tied],
+                          [0.0, vdd], band)
+    for node in [node for node in checked if node in tied]:
         key = f"v({node})"
         if key not in voltages:
             raise SensorError(f"{node} has no voltage in the states")
-        value = voltages[key]
-        if node in tied:
-            if -band <= value <= vref + band:
-                continue
-        elif min(abs(value), abs(value - vdd)) <= band:
-            continue
-        away.append((node, value))
+        if not -band <= voltages[key] <= vref + band:
+            away.append((node, voltages[key]))
     return away, len(checked)
 
 
@@ -435,11 +431,12 @@ def figures(run):
 def main():
     try:
         found = nodes.subcircuits(pathlib.Path(runner.Run().netlist).read_text())
-    except (runner.RunError, nodes.NetlistError, OSError) as error:
+        if CELL not in found:
+            raise SensorError(f"signoff's netlist holds no {CELL}")
+        names = FIGURES + (("injector_share_pct",) if injector_probes(found) else ())
+    except (runner.RunError, nodes.NetlistError, SensorError, OSError) as error:
         print(f"tsense: {error}", file=sys.stderr)
         return 1
-    names = FIGURES + (("injector_share_pct",) if INJECTOR in
-                       {words[0] for words in found.get(CELL, ((), ()))[1]} else ())
     return runner.print_figures("tsense", figures, names)
 
 

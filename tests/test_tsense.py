@@ -229,6 +229,10 @@ def test_node_without_a_voltage_fails():
     found = nodes.subcircuits(SENSOR)
     states = voltages()
     del states["v(xts.mid)"]
+    with pytest.raises(nodes.NetlistError):
+        tsense.floating(found, NETS, states)
+    states = voltages()
+    del states["v(xts.tap)"]
     with pytest.raises(SensorError):
         tsense.floating(found, NETS, states)
 

@@ -23,6 +23,14 @@ transistor-level circuit with no ideal element between its blocks.
    TRIM[4:0] --> A2 tap, A1 strapped to code 16, VOUT clamped to VREF in power-down
 ```
 
+Revision B adds a temperature channel muxed into the same amplifier. Its
+sensor is built and signed off as a leaf cell (spice/tsense.spice): a PTAT
+current of its own core, sourced into an rppd resistor from a tap of a VREF
+string, gives about 117 uV/K at the amplifier's inputs, centred at 32.5 C.
+It is not yet joined to the amplifier, since the input mux, TSEL in the
+sequencer and the temperature-mode benches are still to come, and
+signoff/pending says so.
+
 The datasheet is doc/datasheet.rst. The design failures met on the way are
 kept in doc/design_notes.rst, and the review of the plan in
 doc/design_review.rst.
@@ -106,6 +114,8 @@ The sequencer goes through the stock ORFS flow in $FLOW_HOME by one script
 Records too long for CI are make targets whose results the design notes
 keep: `make mismatch` (the trim over 100 mismatch samples), `make crossings`
 (each block's shortest bench at the crossings of the ranges),
+`make tsense-candidate` (the dVBE candidate of the temperature sensor on
+the tsense bench, the record beside the chosen sensor),
 `make linearity` (the model's gain error at 41 inputs per corner) and
 `make noise-spectrum` (the input-noise spectrum from 0.1 Hz to 100 kHz).
 The datasheet's plots are made from their own simulations by
@@ -125,10 +135,11 @@ The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| spice/ | bias, opamp, exc_switch, inamp and milbridge subcircuits, with the scripts that type out the regular parts (opamp_trim.py, inamp_gain.py) |
+| spice/ | bias, opamp, exc_switch, tsense, inamp and milbridge subcircuits, with the scripts that type out the regular parts (opamp_trim.py, inamp_gain.py) |
+| candidates/ | the dVBE candidate of the temperature sensor and the configuration that runs it, outside CI |
 | rtl/, tb/ | the sequencer and its self-checking testbench |
 | bench/ | ngspice decks, one per bench |
-| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the current bench with its floating check (current.py, nodes.py), the follower and loop benches (follower.py, loop.py), the sequencer's leakage by kit cell (cell_leakage.py), the command benches' ngspice runs (runner.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
+| milbridge/ | gm/ID tables and look-up (gmid.py), trim-code search (trim.py), noise split (noise.py), the current bench with its floating check (current.py, nodes.py), the follower and loop benches (follower.py, loop.py), the temperature sensor's bench (tsense.py) and its model bench (model_temp.py), the sequencer's leakage by kit cell (cell_leakage.py), the command benches' ngspice runs (runner.py), the model (model.py), its bench and measurements (model_bench.py, measure.py), the model's records (model_records.py), the flow's report reader (flow_report.py), the datasheet's plots (wake_figure.py, trim_figure.py) and readers of bench print-outs (results.py) |
 | layout/ | opamp.py, the KLayout script that draws the op-amp core from the kit's PCells (make layout) |
 | flow/ | the sequencer's Yosys script, ORFS configuration, SDC, hooks and run script, and the converter of the routed netlist to SPICE (routed_spice.py) |
 | signoff/ | the configurations (milbridge.toml for the macro, opamp.toml for the drawn core), the copy of the locked rows, and the pending list |

@@ -423,3 +423,67 @@ tsense-candidate) and not chosen. TS2 falls on the input mux.
        so none is typed in for the candidate.
      - tsense bench over 20 mismatch samples at tt: centre sigma 0.56 mV
        (row temp_centre_spread, reported).
+
+8 Review of the sign-off landing
+================================
+
+The landing that brought the sign-off to about 20 minutes was reviewed by
+reading, short simulations and clean-clone runs in two folders. SL1 is
+repaired with the sensor, because CI runs in a folder whose path holds
+capitals. SL2 to SL7 are repaired when the channel joins the amplifier, and
+until then each stands as found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SL1
+     - In a clean clone whose path holds capitals, model_wake and
+       model_settle gave no value, because ngspice lowercased the absolute
+       d_cosim path that the model bench wrote, and the co-simulation did
+       not start.
+     - serious
+     - The model bench copies the vvp into its run folder as
+       sequencer.vvp and names it relative to the deck.
+     - tests/test_model_bench.py: a root and a run folder with capitals,
+       whose lowercased sim_args names an existing file; .ci/run on a
+       clean clone in a folder with capitals.
+   * - SL2
+     - The floating check accepts a node within 50 mV of VREF, which lies
+       within 30 mV of VDD/2, where a floating node settles.
+     - serious
+     - Not yet repaired. The sensor's own check (tsense bench) already
+       compares only resistor-tied nodes with VREF.
+     - Open until the channel joins the amplifier.
+   * - SL3
+     - The enabled macro has no DC operating point at slow.
+     - moderate
+     - Not yet repaired.
+     - Open until the channel joins the amplifier.
+   * - SL4
+     - BIAS_EN is the flip-flops' asynchronous reset in the routed netlist.
+     - moderate
+     - Not yet repaired.
+     - Open until the channel joins the amplifier.
+   * - SL5
+     - The sequencer's outputs are timed into 20 fF in sequencer_cells.
+     - minor
+     - Not yet repaired.
+     - Open until the channel joins the amplifier.
+   * - SL6
+     - The follower and loop AC decks never compare their operating point
+       with the settled state.
+     - minor
+     - Not yet repaired.
+     - Open until the channel joins the amplifier.
+   * - SL7
+     - The current bench's kit-cell run stops on a vanishing time step in
+       some fixed-seed mismatch samples.
+     - moderate
+     - Not yet repaired.
+     - Open until the channel joins the amplifier.

@@ -14,6 +14,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -385,8 +386,8 @@ class Bench:
     def system(self):
         """The circuit of bench/system.sp, with its sequencer in d_cosim."""
         cosim = (self.root / "spice" / "sequencer_cosim.spice").read_text()
-        cosim = cosim.replace("$PDK_ROOT", self.pdk_root).replace("$ROOT", str(self.root))
-        (self.folder / "sequencer_cosim.spice").write_text(cosim)
+        (self.folder / "sequencer_cosim.spice").write_text(
+            cosim_view(cosim, self.root, self.folder, self.pdk_root))
         source = (self.root / "bench" / "system.sp").read_text()
         self.simulate("system", system_deck(source, self.header, self.netlist, self.root))
         columns = measure.read_columns(self.folder / "system.txt", ("time",) + SYSTEM_VECTORS)
@@ -429,6 +430,27 @@ def system_timing(source):
     if not clock_match or not pd_match:
         raise BenchError("the system deck's CLK period or PD phase is not where the model reads it")
     return spice_number(clock_match.group(1)), spice_number(pd_match.group(1))
+
+
+COSIM_FILE = "$ROOT/build/sequencer.vvp"
+COSIM_COPY = "sequencer.vvp"
+
+
+def cosim_view(text, root, folder, pdk_root):
+    """The sequencer's d_cosim view for a run folder, with the vvp copied into it.
+
+    ngspice lowercases every line of the circuit, string parameters
+    included, so an absolute sim_args path fails where the project's path
+    holds capitals. The vvp is copied beside the deck under a lowercase name
+    and named relative to it.
+    """
+    if COSIM_FILE not in text:
+        raise BenchError(f"the d_cosim view does not name {COSIM_FILE}")
+    source = pathlib.Path(root) / "build" / "sequencer.vvp"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing; make build writes it")
+    shutil.copyfile(source, pathlib.Path(folder) / COSIM_COPY)
+    return text.replace(COSIM_FILE, COSIM_COPY).replace("$PDK_ROOT", str(pdk_root))
 
 
 def system_deck(source, header, netlist, root):

@@ -2,6 +2,7 @@
 # test_model_bench.py  model bench decks, print-outs and macro figures
 # ---------------------------------------------------------------------------
 import math
+import re
 import pathlib
 
 import numpy as np
@@ -306,3 +307,40 @@ def test_macro_without_pd_edge_fails():
     waves["pd"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError):
         model_bench.system_figures(waves)
+
+
+# ---------------------------------------------------------------- co-simulation view
+
+def cosim_root(tmp_path):
+    root = tmp_path / "Clone With Capitals" / "MilBridge"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "sequencer.vvp").write_text("#! vvp\n")
+    folder = root / "Build" / "Run"
+    folder.mkdir(parents=True)
+    return root, folder
+
+
+def test_cosim_view_names_a_file_that_survives_lowercasing(tmp_path):
+    root, folder = cosim_root(tmp_path)
+    text = (ROOT / "spice" / "sequencer_cosim.spice").read_text()
+    view = model_bench.cosim_view(text, root, folder, "/pdk")
+    arguments = re.search(r'sim_args=\["([^"]+)"\]', view.lower())
+    assert arguments
+    assert (folder / arguments.group(1)).is_file()
+    assert str(root).lower() not in view.lower()
+    circuit = [line for line in view.splitlines() if not line.startswith("*")]
+    assert not any("$ROOT" in line or "$PDK_ROOT" in line for line in circuit)
+
+
+def test_cosim_view_without_the_vvp_fails(tmp_path):
+    root, folder = cosim_root(tmp_path)
+    (root / "build" / "sequencer.vvp").unlink()
+    text = (ROOT / "spice" / "sequencer_cosim.spice").read_text()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cosim_view(text, root, folder, "/pdk")
+
+
+def test_cosim_view_of_another_file_fails(tmp_path):
+    root, folder = cosim_root(tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.cosim_view('sim_args=["/elsewhere/seq.vvp"]\n', root, folder, "/pdk")

@@ -224,15 +224,15 @@ one corner gives that corner alone.
      - PD high, fast (ff, 1.26 V, 85 C)
      -
      -
-     - 128.0
+     - 128.1
      - 200 or less
      - extracted
      - CI
    * - Offset after trim (mV)
      - 27 C, 1.2 V, 20 mismatch samples
-     - -0.326
+     - -0.353
      -
-     - +0.315
+     - +0.352
      - within 0.5
      - extracted
      - CI
@@ -302,9 +302,9 @@ one corner gives that corner alone.
      - CI
    * - Reference start-up (us)
      - PD falling, and VDD ramp with EN high
-     - 7.4
-     - 7.4
-     - 12.8
+     - 7.5
+     - 7.6
+     - 14.1
      - 30 or less
      - schematic
      - CI
@@ -426,11 +426,11 @@ op-amp.
      - 0.657
      -
    * - Untrimmed offset sigma at code 16 (mV)
-     - 1.35
+     - 0.94
      - 1.13
      -
    * - Offset after trim (mV)
-     - -0.326 to +0.315
+     - -0.353 to +0.352
      - -0.337 to +0.315
      - within 0.5
    * - Codes chosen
@@ -438,14 +438,15 @@ op-amp.
      - 12 to 20
      -
    * - Trimmed drift from -20 C to 85 C (uV/C)
-     - -10.5 to +10.0
+     - -9.5 to +5.1
      - -12.0 to +10.6
      -
 
 No sample of either run misses the 0.5 mV limit. Twenty samples give a
-rough sigma, and the trim rail's pull-down and the well diodes changed the
-fixed-seed draw of every sample, which moved the 20-sample sigma from
-0.79 mV to 1.35 mV, while 100 samples give 1.13 mV. The correction is
+rough sigma. Each added device changes the fixed-seed draw of every sample,
+so the 20-sample sigma moved from 0.79 mV to 1.35 mV with the trim rail's
+pull-down and the well diodes, and to 0.94 mV with the reference's third
+output (IBN3), while 100 samples give 1.13 mV. The correction is
 proportional to the tail current, which the reference makes PTAT, so a
 trimmed part drifts by its correction over temperature.
 
@@ -514,15 +515,15 @@ The table gives the currents (extracted op-amp, run CI).
    * - Power-down, total (nA)
      - 3.29
      - 0.39
-     - 128.0
+     - 128.1
    * - of which the sequencer (nA)
      - 1.69
      - 0.13
      - 84.8
    * - of which the reference (nA)
-     - 0.92
+     - 0.93
      - 0.22
-     - 6.05
+     - 6.14
    * - of which the excitation switch (nA)
      - 0.12
      - 0.0006
@@ -534,7 +535,7 @@ The table gives the currents (extracted op-amp, run CI).
 
 The specification holds the active current at tt (12 uA) and the power-down
 current at fast (200 nA). With PD high, EXC stays below 0.1 mV, VOUT within
-0.01 mV of VREF, and none of the 386 nodes of the macro, read from its
+0.01 mV of VREF, and none of the 388 nodes of the macro, read from its
 netlists, is more than 50 mV from its power-down rail at any corner.
 
 9 Area
@@ -673,15 +674,16 @@ set mostly by the current that Rb draws from A1's output.
 
 CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
 line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
-on commit 58ceb4e were as below. The whole .ci/run took 18.9 minutes of wall
-time on 8 cores and 1.52 hours of CPU time, and exited 0.
+on commit 6922569, in a clean clone whose path holds capitals, were as
+below. The whole .ci/run took 14.5 minutes of wall time on 8 cores and
+1.28 hours of CPU time, and exited 0.
 
 ::
 
    SIGNOFF PASS milbridge: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
 
-Every row of the specification and of the project was met (spec 29 of 29
+Every row of the specification and of the project was met (spec 40 of 40
 items in signoff/milbridge.toml, 2 of 2 in signoff/opamp.toml), and every
 planted fault was caught. signoff/pending, which CI prints, still holds the
 project's own items below, each with its reason. None of them is a row that
@@ -702,9 +704,95 @@ signoff judges.
      - Not written, by decision. signoff's DRC runs the kit's own deck,
        which holds LU.b and the wide-metal spacing rules, and the project
        writes no second copy of a check that signoff makes.
+   * - temp_channel
+     - The temperature sensor is built and held to its own rows (section
+       12), but not yet joined to the amplifier. The input mux, TSEL in the
+       sequencer, the whole macro in the temperature mode and its rows are
+       still to be built.
 
-Four planted faults are run by CI, each a patch to a copy of the project
+Five planted faults are run by CI, each a patch to a copy of the project
 that a met row must catch: the Rd string one unit short (gain row), two of
 the four R_S segments of the reference bypassed (active-current row), two
-trim taps swapped in the layout script (LVS of the drawn core) and READY one
-state early in the sequencer (logic bench).
+trim taps swapped in the layout script (LVS of the drawn core), READY one
+state early in the sequencer (logic bench) and the sensor's R_S one unit
+short (the row of VOUT at 85 C).
+
+12 Temperature sensor
+=====================
+
+Revision B adds a temperature channel muxed into the same amplifier. Its
+sensor (spice/tsense.spice) is built and held to its own rows, and is not
+yet joined to the amplifier. A PTAT current from a core of its own, a 1:8
+NMOS pair in weak inversion over eight rppd units of R_S, is sourced into
+R_T, whose far end is a tap of a VREF string. INN_T is another tap of the
+same string, so the channel's input INP_T - INN_T is the PTAT drop on R_T
+less a fixed fraction of VREF, and crosses zero near 32.5 C. The wide
+device's bulk sits on VSS, which takes the slope factor out of the core's
+law, and every resistor is a unit of one rppd width, so the reading is a
+ratio of resistors times U_T ln 8. The reference's third output (IBN3)
+biases the sensor's cascodes and its start-up, and TS_EN low cuts every
+path of the sensor, holds IBN3 at VSS and opens the string's foot.
+
+The table gives the sensor's figures, from DC sweeps of -20 C to 85 C at
+each corner's process (tsense bench, schematic, run CI). VOUT is predicted
+as VREF + 32 (INP_T - INN_T) from the sensor alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit (project)
+   * - Slope at the input (uV/K)
+     - 117.2
+     - 117.0
+     - 117.7
+     - 80 or more
+   * - Nonlinearity after a fit through -20 C and 85 C (K)
+     - 0.28
+     - 0.24
+     - 0.41
+     - 1.0 or less
+   * - Supply, 1.14 V to 1.26 V (K)
+     - 0.10
+     - 0.10
+     - 0.18
+     - 0.5 or less
+   * - INP_T and INN_T over temperature and supply (V)
+     - 0.474 to 0.503
+     - 0.474 to 0.503
+     - 0.475 to 0.503
+     - 0.30 to 0.55
+   * - Predicted VOUT at -20 C (V)
+     - 0.403
+     - 0.396
+     - 0.406
+     - 0.30 or more
+   * - Predicted VOUT at 85 C (V)
+     - 0.797
+     - 0.789
+     - 0.802
+     - 0.90 or less
+   * - Settling from BIAS_EN and TS_EN rising together, to 0.1 K (us)
+     - 4.9
+     - 5.9
+     - 5.7
+     - 30 or less
+   * - Model against the transistors (K)
+     - 0.20
+     - 0.42
+     - 0.29
+     - 1.0 or less
+
+The centre at 32.5 C spreads with mismatch by a sigma of 0.56 mV (4.8 K)
+over 20 fixed-seed samples at tt, so the channel needs a two-point
+calibration, as the bridge channel's gain is calibrated with its bridge.
+The sensor draws 1.12 uA from VDD at tt, IBN3 included, and loads VREF with
+0.37 uA while it runs and 1.1 nA in power-down at fast. Its devices cover
+5389 um2 on the schematic (the tsense bench's area_um2). The model's law and
+the dVBE candidate that was not chosen are described in the design notes,
+section 7.
+

@@ -17,6 +17,8 @@ xcore vdd vdd vdd vdd vss vref clk pd t4 t3 t2 t1 t0 exc inp inn vout ready milb
 + exc inp inn vout ready
 
 xseq  vdd_seq  vss pd clk bias_en exc_onb amp_en ready sequencer
+* IBN3 waits for the temperature sensor. With nothing on it, its own output
+* pulls it to VSS and it draws no current.
 xbias vdd_bias vss bias_en ibn1 ibn2 ibn3 bias
 xexc  vdd_exc  vss exc_onb exc exc_switch
 xamp  vdd_amp  vss vref inp inn vout ibn1 ibn2 amp_en t4 t3 t2 t1 t0 inamp

@@ -63,34 +63,43 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 | Acquisition of a discharged 2 pF sampler | 20 us or less | 12.8 us | 16.8 us | 9.4 us | extracted |
 | Excitation switch drop | 5 % or less | 2.93 % | 2.95 % | 2.83 % | extracted |
 | Active current, READY high, sum of separate runs | 12 uA or less at tt | 9.23 uA | 6.94 uA | 13.25 uA | extracted |
-| Power-down current | 200 nA or less at fast | 3.29 nA | 0.39 nA | 128.0 nA | extracted |
+| Power-down current | 200 nA or less at fast | 3.30 nA | 0.39 nA | 128.1 nA | extracted |
 | Sequencer's share of the power-down current | 100 nA or less at fast | 1.69 nA | 0.13 nA | 84.8 nA | routed |
 | Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted |
 | Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted |
 | Phase margin, A1 loop | 55 deg or more | 108.2 deg | 115.4 deg | 100.0 deg | extracted |
 | Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
 | Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 74.6 deg | 79.5 deg | 67.3 deg | extracted (signoff/opamp.toml) |
-| Reference start-up | 30 us or less | 7.4 us | 12.8 us | 7.5 us | schematic |
-| Offset after trim, 20 samples | within 0.5 mV | -0.326 to +0.315 mV | | | extracted |
-| Untrimmed offset sigma, 20 samples | reported | 1.35 mV | | | extracted |
-| Trimmed drift, -20 C to 85 C, 20 samples | reported | -10.5 to +10.0 uV/C | | | extracted |
+| Reference start-up | 30 us or less | 7.6 us | 14.1 us | 7.5 us | schematic |
+| Offset after trim, 20 samples | within 0.5 mV | -0.353 to +0.352 mV | | | extracted |
+| Untrimmed offset sigma, 20 samples | reported | 0.94 mV | | | extracted |
+| Trimmed drift, -20 C to 85 C, 20 samples | reported | -9.47 to +5.14 uV/C | | | extracted |
 | Input noise, 1 Hz to 1 kHz, .noise | 15 uVrms or less (stretch) | 13.65 uVrms | | | extracted |
 | Sequencer setup slack at slow, hold slack at fast, 5 % derate | 0 ns or more | | 30516 ns | 0.130 ns | routed |
 | Sequencer routing violations | none | 0 | | | routed |
 | Sequencer testbench failures | none | 0 | | | RTL |
+| Temperature sensor, slope at its outputs | 80 uV/K or more (project row) | 117.2 uV/K | 117.0 uV/K | 117.7 uV/K | schematic |
+| Temperature sensor, nonlinearity after a two-point fit | 1.0 K or less (project row) | 0.28 K | 0.24 K | 0.41 K | schematic |
+| Temperature sensor, 1.14 V to 1.26 V | 0.5 K or less (project row) | 0.10 K | 0.10 K | 0.18 K | schematic |
+| Temperature sensor, predicted VOUT at -20 C and 85 C | 0.30 V or more, 0.90 V or less (project rows) | 0.403, 0.797 V | 0.396, 0.789 V | 0.406, 0.802 V | schematic |
+| Temperature sensor, settling after its enable | 30 us or less (project row) | 4.9 us | 5.9 us | 5.7 us | schematic |
+| Temperature sensor, centre's sigma, 20 samples | reported | 0.56 mV | | | schematic |
+| Sensor model against the tsense bench | 1.0 K or less (project row) | 0.20 K | 0.42 K | 0.29 K | model |
 | Area of the drawn op-amp core | reported | 10474 um2 | | | drawn (signoff/opamp.toml) |
 | Area of the routed sequencer's die | reported | 8256 um2 | | | routed |
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-On commit 58ceb4e, .ci/run on a clean clone with an empty HOME ended both
-runs with SIGNOFF PASS (signoff/milbridge.toml: spec 29 of 29 items, the
-three planted faults caught; signoff/opamp.toml: DRC, LVS, extraction, the
-follower row and the planted layout fault) in 18.9 minutes of wall time on
-8 cores and 1.52 hours of CPU time, which .ci/run prints at its end.
+On commit 6922569, .ci/run on a clean clone in a folder whose path holds
+capitals, with an empty HOME, ended both runs with SIGNOFF PASS
+(signoff/milbridge.toml: spec 40 of 40 items, the four planted faults
+caught; signoff/opamp.toml: DRC, LVS, extraction, the follower row and the
+planted layout fault) in 14.5 minutes of wall time on 8 cores and 1.28
+hours of CPU time, which .ci/run prints at its end.
 signoff/pending, which CI prints, names what stays open with its reason:
-A1's in-place gain against the plan's budget, and the kit-rule script not
-written by decision.
+A1's in-place gain against the plan's budget, the kit-rule script not
+written by decision, and the temperature channel, whose sensor is built but
+not yet joined to the amplifier.
 
 ## Use
 

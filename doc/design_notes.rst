@@ -1079,3 +1079,22 @@ centring, and the predicted VOUT at 85 C reads 1.001 V at tt, 0.991 V at
 slow and 1.006 V at fast against the 0.90 V row temp_vout_max_v (tsense
 bench on a patched copy). The slope rises to 134.5 uV/K, still inside its
 row, so the slip would pass a slope check alone.
+
+7.11 The dVBE candidate's first cut
+-----------------------------------
+
+The figures in this section come from the candidate's exploratory decks,
+which were not kept. Followers with their bodies on VSS scale the
+difference by 1/n, with n moving 3 % over temperature, and their two VGS
+moved apart with VDS by 96 uV over 0.12 V of supply, so the reading bowed
+0.56 K to 0.88 K and moved 0.8 K to 1.0 K with the supply. Each follower
+was then put in an isolated p-well with its body on its source, under a
+self-cascode of eight 10/1 devices that holds its drain 2.9 to 4.5 U_T
+above its source. Flipped voltage followers had no headroom at 1.14 V,
+because the shunt's gate had to move from 0.59 V to 1.09 V. An rppd
+centring network needed about 25,000 um2 and 1.27 uA at 0.125 uA an
+emitter, so the emitters were halved to 64 nA and the network drawn in
+rhigh. With TS_EN low the followers' gate leakage lifted the unbiased
+emitters to 0.30 V to 0.35 V, which a two-device pull-down on each emitter
+holds at VSS. Single-device sinks gave a centre sigma of 0.66 mV, and sinks
+of two devices in series 0.46 mV.

@@ -1097,4 +1097,5 @@ emitter, so the emitters were halved to 64 nA and the network drawn in
 rhigh. With TS_EN low the followers' gate leakage lifted the unbiased
 emitters to 0.30 V to 0.35 V, which a two-device pull-down on each emitter
 holds at VSS. Single-device sinks gave a centre sigma of 0.66 mV, and sinks
-of two devices in series 0.46 mV.
+of two devices in series 0.46 mV in those decks (0.57 mV on the tsense
+bench, section 7.1).

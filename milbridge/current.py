@@ -126,13 +126,6 @@ def floating_nodes(deck, voltages, pdk_root, band=BAND):
             nodes.floating(voltages, inside, rails, band), len(inside))
 
 
-def states(path):
-    names, table = measure.read_raw(path)
-    if table.shape[0] != 1:
-        raise CurrentError(f"{path.name} holds {table.shape[0]} points, not one operating point")
-    return dict(zip(names, table[0]))
-
-
 # ---------------------------------------------------------------- bench
 
 def run_deck(run, name):
@@ -145,7 +138,7 @@ def figures(run):
     values = {}
     values.update(run_deck(run, "pd"))
     away, checked, cell_away, cell_checked = floating_nodes(
-        run.folder / "current_pd.sp", states(run.folder / STATES), run.pdk_root)
+        run.folder / "current_pd.sp", measure.operating_point(run.folder / STATES), run.pdk_root)
     for node, voltage in away + cell_away:
         print(f"current: {node} at {voltage:.4f} V in power-down", file=sys.stderr)
     values["floating_nodes"] = len(away)

@@ -289,6 +289,15 @@ def read_raw(path):
     return names, table
 
 
+def operating_point(path):
+    """Every vector of a raw file that holds one operating point, by name."""
+    names, table = read_raw(path)
+    if table.shape[0] != 1:
+        raise MeasureError(f"{pathlib.Path(path).name} holds {table.shape[0]} points, "
+                           "not one operating point")
+    return dict(zip(names, table[0]))
+
+
 def state_at(names, table, at):
     """Every node voltage of a raw transient at one time, for .nodeset lines.
 

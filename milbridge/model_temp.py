@@ -9,12 +9,11 @@ each drawn length over temperature. The transistor sweep is that of
 milbridge.tsense.
 """
 
-import pathlib
 import sys
 
 import numpy as np
 
-from milbridge import measure, model, nodes, runner, tsense
+from milbridge import measure, model, runner, tsense
 
 ROOT = tsense.ROOT
 
@@ -254,13 +253,8 @@ def simulate(run, name, deck, names=()):
 
 
 def figures(run):
-    cells = set(nodes.subcircuits(pathlib.Path(run.netlist).read_text()))
-    if tsense.CELL not in cells:
-        raise ModelTempError(f"signoff's netlist holds no {tsense.CELL}")
-    settle = runner.command_deck(tsense.DECK.read_text(), run.header, run.netlist, cells, ROOT,
-                                 run.pdk_root)
-    simulate(run, "tsense_settle", settle)
-    names, table = measure.read_raw(run.folder / "tsense.raw")
+    settle, log, names, table = tsense.settle(run)
+    runner.read_printed(log, ())
     state = measure.state_at(names, table, table[-1, 0])
     temp = float(run.temp)
 
@@ -282,14 +276,9 @@ def figures(run):
     parameters.update(inversion_parameters(point, resistance, temp, core))
 
     # the transistors
-    simulate(run, "tsense_sweep",
-             runner.nodeset_deck(settle, state, tsense.sweep_control(run.vdd, temp)))
-    legs = range(len(tsense.sweep_legs(temp)))
-    sweeps = {supply: tsense.read_sweep([run.folder / tsense.sweep_name(supply, leg)
-                                         for leg in legs])
-              for supply in tsense.SUPPLIES}
+    sweeps, own, log = tsense.corner_sweeps(run, settle, names, table)
+    runner.read_printed(log, ())
     bench = tsense.transfer_figures(sweeps, run.vdd)
-    own = sweeps[min(tsense.SUPPLIES, key=lambda supply: abs(supply - run.vdd))]
     temps, simulated = own["temp"], own["inp"] - own["inn"]
 
     predicted = predict(temps, columns, parameters)

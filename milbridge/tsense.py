@@ -259,15 +259,15 @@ def sweep_control(vdd, temp):
     return SWEEP_CONTROL.format(sweeps="\n\n".join(sweeps))
 
 
+SWEEP_COLUMNS = ("temp-sweep", "v(inp_t)", "v(inn_t)", "v(vref)", "i(vmeter)", "i(vrs)")
+
+
 def read_sweep(paths):
     """Columns of one supply's sweep legs, joined in temperature order."""
     parts = []
     for path in paths:
-        columns = measure.read_columns(path, ("temp-sweep", "v(inp_t)", "v(inn_t)", "v(vref)",
-                                              "i(vmeter)", "i(vrs)"))
-        parts.append(np.column_stack([columns[name] for name in
-                                      ("temp-sweep", "v(inp_t)", "v(inn_t)", "v(vref)",
-                                       "i(vmeter)", "i(vrs)")]))
+        columns = measure.read_columns(path, SWEEP_COLUMNS)
+        parts.append(np.column_stack([columns[name] for name in SWEEP_COLUMNS]))
     table = np.concatenate(parts)
     table = table[np.argsort(table[:, 0], kind="stable")]
     keep = np.concatenate(([True], np.diff(table[:, 0]) > 1e-9))
@@ -372,34 +372,46 @@ def injector_share_pct(names, table):
     return float(100 * np.max(injector / core))
 
 
-def operating_point(path):
-    names, table = measure.read_raw(path)
-    if table.shape[0] != 1:
-        raise SensorError(f"{path.name} holds {table.shape[0]} points, not one operating point")
-    return dict(zip(names, table[0]))
-
-
-def figures(run):
+def settle(run, probes=()):
+    """Runs the settle deck; returns it, its log and the transient's names and points."""
     cells = set(nodes.subcircuits(pathlib.Path(run.netlist).read_text()))
     if CELL not in cells:
         raise SensorError(f"signoff's netlist holds no {CELL}")
-    found, _ = nodes.read_netlists([run.netlist])
-    probes = injector_probes(found)
-    settle = runner.command_deck(DECK.read_text(), run.header, run.netlist, cells, ROOT,
-                                 run.pdk_root)
-    if "\nsave all\n" not in settle:
+    deck = runner.command_deck(DECK.read_text(), run.header, run.netlist, cells, ROOT,
+                               run.pdk_root)
+    if "\nsave all\n" not in deck:
         raise SensorError("the settle deck has no save all line")
-    settle = settle.replace("\nsave all\n", "\n" + " ".join(["save all"] + probes) + "\n", 1)
-    run.ngspice("tsense_settle", settle)
-    nets, _ = nodes.top_instance(settle, INSTANCE)
-
-    down = operating_point(run.folder / "tsense_pd.raw")
-    away, checked = floating(found, nets, down)
+    deck = deck.replace("\nsave all\n", "\n" + " ".join(["save all"] + list(probes)) + "\n", 1)
+    log = run.ngspice("tsense_settle", deck)
     names, table = measure.read_raw(run.folder / "tsense.raw")
+    return deck, log, names, table
+
+
+def corner_sweeps(run, deck, names, table):
+    """The three supplies' sweeps from the transient's last point, the corner's own and the log."""
+    state = measure.state_at(names, table, table[-1, 0])
+    temp = float(run.temp)
+    log = run.ngspice("tsense_sweep", runner.nodeset_deck(deck, state, sweep_control(run.vdd, temp)))
+    legs = range(len(sweep_legs(temp)))
+    sweeps = {supply: read_sweep([run.folder / sweep_name(supply, leg) for leg in legs])
+              for supply in SUPPLIES}
+    return sweeps, sweeps[min(SUPPLIES, key=lambda supply: abs(supply - run.vdd))], log
+
+
+def figures(run):
+    found, _ = nodes.read_netlists([run.netlist])
+    if CELL not in found:
+        raise SensorError(f"signoff's netlist holds no {CELL}")
+    probes = injector_probes(found)
+    deck, _, names, table = settle(run, probes)
+    nets, _ = nodes.top_instance(deck, INSTANCE)
+
+    down = measure.operating_point(run.folder / "tsense_pd.raw")
+    away, checked = floating(found, nets, down)
     bridge_state = measure.state_at(names, table, REWAKE - 1e-6)
-    run.ngspice("tsense_bridge", runner.nodeset_deck(settle, bridge_state,
+    run.ngspice("tsense_bridge", runner.nodeset_deck(deck, bridge_state,
                                                      BRIDGE_CONTROL.format(vdd=f"{run.vdd:g}")))
-    bridge = operating_point(run.folder / "tsense_bridge.raw")
+    bridge = measure.operating_point(run.folder / "tsense_bridge.raw")
     away_bridge, _ = floating(found, nets, bridge)
     for node, voltage in away:
         print(f"tsense: {node} at {voltage:.4f} V in power-down", file=sys.stderr)
@@ -410,18 +422,10 @@ def figures(run):
               "floating_nodes": len({node for node, _ in away + away_bridge}),
               "nodes_checked": checked, "area_um2": drawn_area_um2(found, CELL)}
 
-    state = measure.state_at(names, table, table[-1, 0])
-    temp = float(run.temp)
-    sweep = runner.nodeset_deck(settle, state, sweep_control(run.vdd, temp))
-    run.ngspice("tsense_sweep", sweep)
-    legs = range(len(sweep_legs(temp)))
-    sweeps = {supply: read_sweep([run.folder / sweep_name(supply, leg) for leg in legs])
-              for supply in SUPPLIES}
+    sweeps, own, _ = corner_sweeps(run, deck, names, table)
     values.update(transfer_figures(sweeps, run.vdd))
-
-    own = sweeps[min(SUPPLIES, key=lambda supply: abs(supply - run.vdd))]
-    values["i_vdd_ua"] = 1e6 * at_temperature(own["temp"], own["i_vdd"], temp)
-    values["i_vref_ua"] = 1e6 * at_temperature(own["temp"], own["i_vref"], temp)
+    values["i_vdd_ua"] = 1e6 * at_temperature(own["temp"], own["i_vdd"], run.temp)
+    values["i_vref_ua"] = 1e6 * at_temperature(own["temp"], own["i_vref"], run.temp)
     values.update(settle_figures(names, table, 1e-6 * values["slope_uv_per_k"]))
     if probes:
         values["injector_share_pct"] = injector_share_pct(names, table)

@@ -2,7 +2,6 @@
 # test_current.py  current bench decks, edges, states and figures
 # ---------------------------------------------------------------------------
 
-import numpy as np
 import pytest
 
 from milbridge import current, nodes, runner
@@ -195,15 +194,6 @@ def test_states_need_rails(tmp_path):
     del values["v(vref)"]
     with pytest.raises(CurrentError):
         current.floating_nodes(deck, values, kit)
-
-
-def test_states_raw_must_be_one_point(tmp_path):
-    header = "Title: t\nPlotname: Transient\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n" \
-             "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n"
-    path = tmp_path / "two.raw"
-    path.write_bytes(header.encode() + np.array([0, 1, 1e-6, 1], "<f8").tobytes())
-    with pytest.raises(CurrentError):
-        current.states(path)
 
 
 def test_every_deck_has_a_title():

@@ -281,3 +281,15 @@ def test_short_raw_fails(tmp_path):
     write_raw(path, ["time", "v(vout)"], [[0.0, 0.6]], points=3)
     with pytest.raises(measure.MeasureError):
         measure.read_raw(path)
+
+
+def test_operating_point_raw_must_be_one_point(tmp_path):
+    header = "Title: t\nPlotname: Transient\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n" \
+             "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n"
+    path = tmp_path / "two.raw"
+    path.write_bytes(header.encode() + np.array([0, 1, 1e-6, 1], "<f8").tobytes())
+    with pytest.raises(measure.MeasureError):
+        measure.operating_point(path)
+    path.write_bytes(header.replace("No. Points: 2", "No. Points: 1").encode()
+                     + np.array([0, 0.6], "<f8").tobytes())
+    assert measure.operating_point(path) == {"time": 0.0, "v(a)": 0.6}

@@ -674,9 +674,9 @@ set mostly by the current that Rb draws from A1's output.
 
 CI runs ``signoff run`` whole on each configuration in signoff/. Only a last
 line of SIGNOFF PASS is signed off. The last lines of run CI and run CI core
-on commit 6922569, in a clean clone whose path holds capitals, were as
-below. The whole .ci/run took 14.5 minutes of wall time on 8 cores and
-1.28 hours of CPU time, and exited 0.
+on commit 237260f, in a clean clone whose path holds capitals, were as
+below. The whole .ci/run took 15.9 minutes of wall time on 8 cores and
+1.42 hours of CPU time, and exited 0.
 
 ::
 

@@ -90,11 +90,11 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 
 The datasheet (doc/datasheet.rst) gives the rest: the operating states, the
 trim, the noise spectrum, the currents by block, the area and the plots.
-On commit 6922569, .ci/run on a clean clone in a folder whose path holds
+On commit 237260f, .ci/run on a clean clone in a folder whose path holds
 capitals, with an empty HOME, ended both runs with SIGNOFF PASS
 (signoff/milbridge.toml: spec 40 of 40 items, the four planted faults
 caught; signoff/opamp.toml: DRC, LVS, extraction, the follower row and the
-planted layout fault) in 14.5 minutes of wall time on 8 cores and 1.28
+planted layout fault) in 15.9 minutes of wall time on 8 cores and 1.42
 hours of CPU time, which .ci/run prints at its end.
 signoff/pending, which CI prints, names what stays open with its reason:
 A1's in-place gain against the plan's budget, the kit-rule script not

@@ -237,7 +237,7 @@ one corner gives that corner alone.
      - extracted
      - CI
    * - Phase margin, A1 loop (deg)
-     - feedback 31/32, in place
+     - feedback 31/32, in place, closed-loop ratio at the bridge input
      - 100.0
      - 108.2
      - 115.4
@@ -245,7 +245,7 @@ one corner gives that corner alone.
      - extracted
      - CI
    * - Phase margin, A2 loop (deg)
-     - feedback 1/32, 2 pF
+     - feedback 1/32, 2 pF, closed-loop ratio at the bridge input
      - 86.4
      - 87.3
      - 87.9
@@ -253,7 +253,7 @@ one corner gives that corner alone.
      - extracted
      - CI
    * - Phase margin, follower (deg)
-     - op-amp alone, unity gain, 2 pF
+     - op-amp alone, unity gain, 2 pF, voltage injection alone
      - 67.3
      - 74.6
      - 79.5
@@ -332,6 +332,9 @@ one corner gives that corner alone.
      - within 15
      - model
      - CI
+
+For the A1 loop and the follower these methods read above the loop gain that
+double injection at the op-amp's inverting input gives.
 
 5 Timing and acquisition
 ========================

@@ -67,9 +67,9 @@ model's figures are marked "model". Corners are tt (1.2 V, 27 C), slow
 | Sequencer's share of the power-down current | 100 nA or less at fast | 1.69 nA | 0.13 nA | 84.8 nA | routed |
 | Tail VSD, inputs at 0.57 V | 100 mV or more at slow | | 207.6 mV | | extracted |
 | Input-pair VSD less 4kT/q | 0 mV or more at slow | | 390.3 mV | | extracted |
-| Phase margin, A1 loop | 55 deg or more | 108.2 deg | 115.4 deg | 100.0 deg | extracted |
-| Phase margin, A2 loop | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
-| Phase margin, op-amp as a follower into 2 pF | 55 deg or more | 74.6 deg | 79.5 deg | 67.3 deg | extracted (signoff/opamp.toml) |
+| Phase margin, A1 loop, closed-loop ratio at the bridge input | 55 deg or more | 108.2 deg | 115.4 deg | 100.0 deg | extracted |
+| Phase margin, A2 loop, closed-loop ratio at the bridge input | 55 deg or more | 87.3 deg | 87.9 deg | 86.4 deg | extracted |
+| Phase margin, op-amp as a follower into 2 pF, voltage injection alone | 55 deg or more | 74.6 deg | 79.5 deg | 67.3 deg | extracted (signoff/opamp.toml) |
 | Reference start-up | 30 us or less | 7.6 us | 14.1 us | 7.5 us | schematic |
 | Offset after trim, 20 samples | within 0.5 mV | -0.353 to +0.352 mV | | | extracted |
 | Untrimmed offset sigma, 20 samples | reported | 0.94 mV | | | extracted |
